@@ -6,8 +6,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-STAGE = "tulca_azstage"
-INSTANCE = re.compile(r"(?i)x?xm")  # signoff may add an X to an element name
+# M is found by its nets, because the extracted core renames every device
+DRAIN, GATE, SOURCE = "d", "g", "cout"
+# where each subcircuit that may hold M sits below the bench's channel
+PATHS = {"tulca_azstage": "xchannel.xcore.xazstage", "tulca_core": "xchannel.xcore"}
 PROBE = "gate_probe"
 ERRORS = re.compile(r"(?i)^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|singular matrix|no such command|is not a valid .* line, ignored|"
@@ -37,65 +39,80 @@ def joined(lines, start, end):
     return text.split(";")[0].split("$ ")[0]
 
 
+def is_m(words):
+    """An NMOS with drain and source on D and COUT, either way round, and its gate on G."""
+    if len(words) < 6 or words[0][0].lower() not in "xm":
+        return False
+    if not any("nfet" in word.lower() for word in words[5:7]):
+        return False
+    nodes = [word.lower() for word in words[1:4]]
+    return nodes[1] == GATE and {nodes[0], nodes[2]} == {DRAIN, SOURCE}
+
+
 def break_gate(text):
-    """The netlist with the gate of M on a probe node, and the drain and gate nodes of M."""
+    """The netlist with the gates of M moved onto a probe node, and the subcircuit that holds M."""
     lines = text.splitlines()
-    found, inside, depth, ports = [], False, 0, None
+    found, cell, depth = [], None, 0
     for start, end in statements(lines):
         words = joined(lines, start, end).split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if inside:
-                depth += 1
-            elif len(words) > 1 and words[1].lower() == STAGE:
-                inside, depth, ports = True, 0, [word.lower() for word in words[2:]]
-        elif keyword == ".ends" and inside:
-            if depth == 0:
-                inside = False
-            else:
-                depth -= 1
-        elif inside and depth == 0:
-            if INSTANCE.fullmatch(words[0]):
-                found.append((start, end, words))
-            elif used := {PROBE, "probe_drive"} & {word.lower() for word in words[1:]}:
-                fail(f"the node {used.pop()} is already used in {STAGE}")
+            depth += 1
+            if depth == 1 and len(words) > 1:
+                cell = words[1].lower()
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 1 and is_m(words):
+            found.append((cell, start, end, words))
+        elif depth == 1 and {PROBE, "probe_drive"} & {word.lower() for word in words[1:]}:
+            fail(f"the node {PROBE} or probe_drive is already used in {cell}")
 
-    if ports is None:
-        fail(f"no .subckt {STAGE} in the netlist")
-    if len(found) != 1:
-        fail(f"found {len(found)} instances named xm in .subckt {STAGE}, expected exactly 1")
-    start, end, words = found[0]
-    if len(words) < 6:
-        fail(f"the instance {words[0]} in {STAGE} has too few nodes")
-    drain, gate = words[1:3]
-    if gate.lower() in ports:
-        fail(f"the gate of {words[0]} is the port {gate}, so the probe would break more than the loop")
+    if not found:
+        fail(f"no NMOS with drain on D, gate on G and source on COUT in any subcircuit")
+    cells = {cell for cell, *_ in found}
+    if len(cells) != 1:
+        fail(f"M is found in more than one subcircuit: {', '.join(sorted(cells))}")
+    cell = cells.pop()
+    if cell not in PATHS:
+        fail(f"M is found in {cell}, which is not a block of the core")
 
-    if "vss" not in ports:
-        fail(f"{STAGE} has no port VSS for the probe source")
-    words[2] = PROBE
+    # each finger of M gets the probe node on its gate; the probe follows the last one
+    last = found[-1][2]
+    pieces, position = [], 0
+    for _, start, end, words in found:
+        gate = words[2]
+        words = list(words)
+        words[2] = PROBE
+        pieces += lines[position:start] + [" ".join(words)]
+        position = end
+    ground = found[0][3][4]
     probe = [
-        " ".join(words),
         "* LOOP PROBE",
         "* The bench's loop-gain probe, not part of the design. The inductor keeps the",
         "* closed loop's operating point and opens the loop at AC, the capacitor feeds the test signal.",
         f"lprobe {gate} {PROBE} 1e9",
         f"cprobe {PROBE} probe_drive 1",
-        "vprobe probe_drive VSS dc 0 ac 1",
+        f"vprobe probe_drive {ground} dc 0 ac 1",
     ]
-    return "\n".join(lines[:start] + probe + lines[end:]) + "\n", (drain, gate)
+    pieces += lines[position:last] + probe + lines[last:]
+    return "\n".join(pieces) + "\n", cell, len(found)
+
+
+def defines(text, cell):
+    return re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text) is not None
 
 
 # DECK
-def deck(header, netlist, channel, nodes):
-    drain, gate = (f"xchannel.xazstage.{node.lower()}" for node in nodes)
-    probe = f"xchannel.xazstage.{PROBE}"
+def deck(header, netlist, levels, cell):
+    drain, gate = (f"xchannel.xcore.{node}" for node in (DRAIN, GATE))
+    probe = f"{PATHS[cell]}.{PROBE}"
+    includes = "\n".join(f'.include "{level}"' for level in levels)
     return f"""* TULCA auto-zero loop gain, loop broken at the gate of M
 .include "{header}"
 .include "{netlist}"
-.include "{channel}"
+{includes}
 
 * SUPPLY, BIAS, POWER DOWN
 vvdd VDD 0 {{vdd}}
@@ -137,15 +154,15 @@ cbus bus 0 2p
 
 .control
 set num_threads=1
-save {gate} {probe} {drain} xchannel.cout xchannel.vs xchannel.vclamp
+save {gate} {probe} {drain} xchannel.xcore.cout xchannel.xcore.vs xchannel.xcore.vclamp
 
 * OPERATING POINT
 op
 let gate_v = v({gate})
 let drain_v = v({drain})
-let cout_v = v(xchannel.cout)
-let vs_v = v(xchannel.vs)
-let vclamp_v = v(xchannel.vclamp)
+let cout_v = v(xchannel.xcore.cout)
+let vs_v = v(xchannel.xcore.vs)
+let vclamp_v = v(xchannel.xcore.vclamp)
 echo "gate $&gate_v" > op.dat
 echo "drain $&drain_v" >> op.dat
 echo "cout $&cout_v" >> op.dat
@@ -189,9 +206,9 @@ def main():
             fail(f"{name} is not set")
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    top = ROOT / "cells" / "tulca_channel.spice"
+    tops = [ROOT / "cells" / f"{name}.spice" for name in ("tulca_core", "tulca_channel")]
     measure = ROOT / "scripts" / "phase_margin.py"
-    for path in (header, netlist, top, measure):
+    for path in (header, netlist, *tops, measure):
         if not os.access(path, os.R_OK):
             fail(f"cannot read {path}")
     if not shutil.which("ngspice"):
@@ -200,17 +217,25 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     run = run.resolve()
 
-    # BROKEN NETLIST AND TOP LEVEL
-    # The leaf blocks come from the signoff netlist, so the channel's own .include lines are dropped.
-    broken, nodes = break_gate(netlist.read_text())
+    # BROKEN NETLIST AND LEVELS ABOVE IT
+    # The cells come from the signoff netlist. A level above them that it does not define is taken
+    # from cells/ without its .include lines, so that no block is defined twice.
+    text = netlist.read_text()
+    broken, cell, fingers = break_gate(text)
     (run / "cells_broken.spice").write_text(broken)
-    channel = [line for line in top.read_text().splitlines() if not re.match(r"(?i)\s*\.include\s", line)]
-    if not any(re.match(r"(?i)\.subckt\s+tulca_channel\s", line) for line in channel):
-        fail(f"no tulca_channel subcircuit in {top}")
-    (run / "tulca_channel.spice").write_text("\n".join(channel) + "\n")
+    levels = []
+    for top in tops:
+        if defines(text, top.stem):
+            continue
+        level = [line for line in top.read_text().splitlines() if not re.match(r"(?i)\s*\.include\s", line)]
+        if not defines("\n".join(level), top.stem):
+            fail(f"no {top.stem} subcircuit in {top}")
+        (run / top.name).write_text("\n".join(level) + "\n")
+        levels.append(run / top.name)
     for name in ("op.dat", "loop.dat"):
         (run / name).unlink(missing_ok=True)
-    (run / "azloop.sp").write_text(deck(header, run / "cells_broken.spice", run / "tulca_channel.spice", nodes))
+    (run / "azloop.sp").write_text(deck(header, run / "cells_broken.spice", levels, cell))
+    print(f"azloop: loop broken at the gate of M in {cell}, {fingers} device(s)", file=sys.stderr)
 
     # RUN
     with open(run / "azloop.log", "w") as log:

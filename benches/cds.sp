@@ -11,7 +11,7 @@ iphoto PIX 0 PWL(0 0 7810n 0 7812n {iphoto} 8810n {iphoto} 8812n 0)
 
 .control
 set num_threads=1
-save bus PIX xchannel.cout xchannel.vclamp xchannel.xazstage.g @m.xchannel.xazstage.xs2.msky130_fd_pr__nfet_01v8[id]
+save bus PIX xchannel.xcore.cout xchannel.xcore.vclamp xchannel.xcore.g @m.xchannel.xcore.xazstage.xs2.msky130_fd_pr__nfet_01v8[id]
 tran 2n 54.4u 0 20n
 
 * line 1 dark, line 2 lit, lines 3 to 8 dark
@@ -46,13 +46,13 @@ let dark_after_lit_mv = 1000 * (dark3 - dark8)
 print dark_spread_mv dark_after_lit_mv
 
 * VCLAMP shift and supply current during auto-zero of line 1
-meas tran vclamp_az find v(xchannel.vclamp) at=4.0u
-meas tran vclamp_idle find v(xchannel.vclamp) at=6.6u
-meas tran cout_az find v(xchannel.cout) at=4.0u
-meas tran gate_az find v(xchannel.xazstage.g) at=4.0u
+meas tran vclamp_az find v(xchannel.xcore.vclamp) at=4.0u
+meas tran vclamp_idle find v(xchannel.xcore.vclamp) at=6.6u
+meas tran cout_az find v(xchannel.xcore.cout) at=4.0u
+meas tran gate_az find v(xchannel.xcore.g) at=4.0u
 let clamp_shift_mv = 1000 * (vclamp_az - vclamp_idle)
 * Only source I may flow through S2 into the DAC during auto-zero.
-meas tran clamp_current find @m.xchannel.xazstage.xs2.msky130_fd_pr__nfet_01v8[id] at=4.0u
+meas tran clamp_current find @m.xchannel.xcore.xazstage.xs2.msky130_fd_pr__nfet_01v8[id] at=4.0u
 let clamp_ua = 1e6 * abs(clamp_current)
 print clamp_shift_mv cout_az gate_az clamp_ua
 
@@ -62,8 +62,8 @@ alterparam tsecond=20u
 alterparam iphoto=0
 reset
 tran 2n 25.5u 0 20n
-meas tran cout_early find v(xchannel.cout) at=6.555u
-meas tran cout_late find v(xchannel.cout) at=25.055u
+meas tran cout_early find v(xchannel.xcore.cout) at=6.555u
+meas tran cout_late find v(xchannel.xcore.cout) at=25.055u
 let late_read_mv = 1000 * (cout_late - cout_early)
 print late_read_mv
 .endc

@@ -32,21 +32,21 @@ set kt_joule = "$&kt_joule"
 * PIXEL CAPACITANCE AND FRONT GAIN
 ac lin 1 1k 1k
 let c_pixel = abs(i(vpixel)) / (2 * pi * 1k)
-let front_gain = abs(v(xchannel.vs))
+let front_gain = abs(v(xchannel.xcore.vs))
 set c_pixel = "$&c_pixel"
 set front_gain = "$&front_gain"
 
 * SAMPLED ON THE HOLD CAPACITOR
 * G against VS at the end of auto-zero: hold kT/C through S1 and S2, the loop and the DAC.
 * Double sampling takes out what lies below the line rate, so the band starts at 10 kHz.
-noise v(xchannel.xazstage.g, xchannel.vs) vpixel dec 20 10k 10g
+noise v(xchannel.xcore.g, xchannel.xcore.vs) vpixel dec 20 10k 10g
 setplot noise2
 let hold_v2 = onoise_total^2
 set hold_v2 = "$&hold_v2"
 
 * SECOND SAMPLE
 * The pixel follower and the buffer add their noise at VS again.
-noise v(xchannel.vs) vpixel dec 20 10k 10g
+noise v(xchannel.xcore.vs) vpixel dec 20 10k 10g
 setplot noise4
 let chain_v2 = onoise_total^2
 

@@ -11,8 +11,8 @@ root=$(pwd)
 for name in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD; do
   [ -n "${!name:-}" ] || fail "$name is not set"
 done
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" cells/tulca_channel.spice \
-            benches/line.inc rtl/tulca_trim_sar.sv; do
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" cells/tulca_core.spice \
+            cells/tulca_channel.spice benches/line.inc rtl/tulca_trim_sar.sv; do
   [ -r "$file" ] || fail "cannot read $file"
 done
 for tool in iverilog ngspice; do
@@ -28,13 +28,17 @@ vdd=$SIGNOFF_VDD
 iverilog -g2012 -o "$run/trim_sar.vvp" rtl/tulca_trim_sar.sv \
   || fail "iverilog failed"
 
-# TOP LEVEL
-# The leaf blocks come from the signoff netlist, so the channel's own
-# .include lines are dropped to avoid defining them twice.
-sed -E '/^[[:space:]]*\.include[[:space:]]/Id' cells/tulca_channel.spice \
-  > "$run/tulca_channel.spice"
-grep -qi '^\.subckt tulca_channel ' "$run/tulca_channel.spice" \
-  || fail "no tulca_channel subcircuit in cells/tulca_channel.spice"
+# LEVELS ABOVE THE CELLS
+# The cells come from the signoff netlist. A level above them that it does
+# not define is taken without its .include lines, so no block is defined twice.
+levels=""
+for level in tulca_core tulca_channel; do
+  grep -qi "^\.subckt $level " "$netlist" && continue
+  sed -E '/^[[:space:]]*\.include[[:space:]]/Id' "cells/$level.spice" > "$run/$level.spice"
+  grep -qi "^\.subckt $level " "$run/$level.spice" \
+    || fail "no $level subcircuit in cells/$level.spice"
+  levels+=".include $run/$level.spice"$'\n'
+done
 
 # TIMING
 # The tester clocks the answer in at the bus read (tread, 5 ns before COL
@@ -67,8 +71,7 @@ cat > "$run/trim.sp" <<DECK
 * TULCA trim search, SAR logic by d_cosim around the channel
 .include $header
 .include $netlist
-.include $run/tulca_channel.spice
-.include $root/benches/line.inc
+${levels}.include $root/benches/line.inc
 
 * CHANNEL
 xchannel VDD 0 IBIAS PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus pix tulca_channel

@@ -1,4 +1,4 @@
-.subckt tulca_azstage VDD VSS PBIAS VS VCLAMP AZ CLP RD COUT
+.subckt tulca_azstage VDD VSS PBIAS VS VCLAMP AZ CLP RD COUT G D
 
 * HOLD CAPACITOR
 * 1 pF, top plate on the floating gate node G

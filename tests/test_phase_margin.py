@@ -111,12 +111,12 @@ class GateBreak(unittest.TestCase):
 
     def test_project_cell(self):
         path = os.path.join(ROOT, "cells", "tulca_azstage.spice")
-        text, nodes = self.broken(path)
-        self.assertEqual(nodes, ("D", "G"))
+        text, cell, fingers = self.broken(path)
+        self.assertEqual((cell, fingers), ("tulca_azstage", 1))
         lines = text.splitlines()
-        self.assertEqual([line for line in lines if line.startswith("xm ")],
-                         ["xm D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 "
-                          "ad=5.8 as=5.8 pd=40.58 ps=40.58"])
+        broken = [line for line in lines if line.startswith("xm ")]
+        self.assertEqual(len(broken), 1)
+        self.assertTrue(broken[0].startswith("xm D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt "))
         self.assertIn("lprobe G gate_probe 1e9", lines)
         self.assertIn("cprobe gate_probe probe_drive 1", lines)
         self.assertIn("vprobe probe_drive VSS dc 0 ac 1", lines)
@@ -124,8 +124,8 @@ class GateBreak(unittest.TestCase):
 
     def test_rewritten_netlist(self):
         # upper case, X prefixes, a continued line, and an xm in another block ahead of it
-        text, nodes = self.broken(case("azstage_rewritten.spice"))
-        self.assertEqual(nodes, ("D", "G"))
+        text, cell, fingers = self.broken(case("azstage_rewritten.spice"))
+        self.assertEqual((cell, fingers), ("tulca_azstage", 1))
         lines = text.splitlines()
         self.assertIn("Xxm B A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", lines)
         self.assertIn("Xxm D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 "
@@ -133,10 +133,23 @@ class GateBreak(unittest.TestCase):
         self.assertFalse(any(line.startswith("+") for line in lines))
         self.assertLess(lines.index("lprobe G gate_probe 1e9"), lines.index(".ENDS TULCA_AZSTAGE"))
 
-    def test_pattern_not_found_once(self):
-        self.assertRefused(case("azstage_twice.spice"), "found 2 instances")
-        self.assertRefused(case("azstage_absent.spice"), "found 0 instances")
-        self.assertRefused(case("azstage_none.spice"), "no .subckt tulca_azstage")
+    def test_extracted_fingers(self):
+        # both fingers, one with drain and source swapped, and nothing else on G moves
+        text, cell, fingers = self.broken(case("core_extracted.spice"))
+        self.assertEqual((cell, fingers), ("tulca_core", 2))
+        lines = text.splitlines()
+        self.assertIn("X3 COUT gate_probe D VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.5", lines)
+        self.assertIn("X7 D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.5", lines)
+        self.assertIn("X4 D AZB G VDD sky130_fd_pr__pfet_01v8 ad=0.24 pd=2.26 as=0.24 ps=2.26 w=0.84 l=0.5", lines)
+        self.assertIn("C0 G VSS 3.1f", lines)
+        self.assertLess(lines.index("X7 D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 "
+                                    "ps=20.58 w=10 l=0.5"), lines.index("lprobe G gate_probe 1e9"))
+        self.assertLess(lines.index("vprobe probe_drive VSS dc 0 ac 1"), lines.index(".ends"))
+
+    def test_m_not_found_in_one_block(self):
+        self.assertRefused(case("azstage_twice.spice"), "more than one subcircuit")
+        self.assertRefused(case("azstage_absent.spice"), "no NMOS with drain on D")
+        self.assertRefused(case("azstage_none.spice"), "not a block of the core")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
-.subckt tulca_azstage VDD VSS PBIAS VS VCLAMP AZ CLP RD COUT
+.subckt tulca_azstage VDD VSS PBIAS VS VCLAMP AZ CLP RD COUT G D
 xhold G VS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xm1 D G COUT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
+xm D G VCLAMP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
+xs1 D AZB G VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 .ends tulca_azstage
-.subckt other_block VDD VSS A B
-xm B A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends other_block
