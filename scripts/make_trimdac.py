@@ -31,7 +31,11 @@ SWITCH_WIDTHS = [2, 3, 4, 6, 8, 12]
 LEVELS = len(SWITCH_WIDTHS)
 
 DIFFUSION = 0.29        # source and drain extension, um
-DECOUPLING_SIDE = 31.5  # MIM side in um, 2 pF
+
+# DECOUPLING
+# The MIM generator stops at 30 um a side, so the 2 pF is four squares as drawn.
+DECOUPLING_PIECES = 4
+DECOUPLING_SIDE = 15.75
 
 
 def head_ohms(width):
@@ -110,19 +114,10 @@ def netlist(bottom_units):
     lines += [
         "",
         "* DECOUPLING",
-        "* 2 pF keeps the kicks of S2 and the string noise on VCLAMP small, bottom plate on VSS",
-        f"xdecouple VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w={DECOUPLING_SIDE:g} l={DECOUPLING_SIDE:g}",
-        "",
-        "* WIRE LOADS",
-        "* bit lines run the length of the tree (wire estimate)",
+        "* 2 pF keeps the kicks of S2 and the string noise on VCLAMP small, bottom plates on VSS",
     ]
-    for bit in range(LEVELS):
-        lines.append(f"cbit{bit} T{bit} VSS 50f")
-        lines.append(f"cbitb{bit} T{bit}B VSS 50f")
-    lines.append("* tree nodes, 0.75 fF for each tap pitch that the node spans (wire estimate)")
-    for level in range(1, LEVELS):
-        for j in range(SEGMENTS >> level):
-            lines.append(f"cnode{level}_{j} N{level}_{j} VSS {0.75 * 2 ** (level - 1):g}f")
+    lines += [f"xdecouple{n} VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w={DECOUPLING_SIDE:g} l={DECOUPLING_SIDE:g}"
+              for n in range(DECOUPLING_PIECES)]
     lines += ["", ".ends tulca_trimdac", ""]
     return "\n".join(lines)
 
