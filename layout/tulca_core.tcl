@@ -18,8 +18,16 @@ proc via {lower x y} {
     switch $lower {
         li {rect li [expr {$x - 0.085}] [expr {$y - 0.17}] [expr {$x + 0.085}] [expr {$y + 0.17}]
             square m1 $x $y 0.145; square mcon $x $y 0.085}
-        m1 {square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13}
-        m2 {square m2 $x $y 0.185; square m3 $x $y 0.25; square via2 $x $y 0.14}
+        m1 {
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            square via1 $x $y 0.13
+        }
+        m2 {
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            square m3 $x $y 0.25
+            square via2 $x $y 0.14
+        }
         m3 {square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16}
     }
 }
@@ -292,6 +300,185 @@ proc trimdac {y0} {
     }
 }
 
+# GATE ROW
+# Minimum logic in columns: NMOS row, met3 tracks between the rows, PMOS row. Each column has its
+# gate line on met1 at x - 1, its left strips on met2 down to VSS or up to VDD, and its right strips
+# on met2 stubs to the tracks. A column is {x gate n_left n_right p_left p_right}.
+proc gate_row {y0 columns tracks {names {}}} {
+    set yn [expr {$y0 + 4.0}]
+    set yp [expr {$y0 + 12.6}]
+    set ys {}
+    for {set i 0} {$i < [llength $tracks]} {incr i} {dict set ys [lindex $tracks $i] [expr {$y0 + 5.5 + 0.9 * $i}]}
+    set xs [lmap column $columns {lindex $column 0}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 1.6}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.6}]
+
+    rect nwell $x1 [expr {$y0 + 11.3}] $x2 [expr {$y0 + 14.8}]
+    ntap_row [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y0 + 14.2}]
+    rect psd [expr {$x1 + 0.4}] [expr {$y0 + 2.15}] [expr {$x2 - 0.4}] [expr {$y0 + 2.65}]
+    rect li [expr {$x1 + 0.44}] [expr {$y0 + 2.315}] [expr {$x2 - 0.44}] [expr {$y0 + 2.485}]
+    rect psc [expr {$x1 + 0.52}] [expr {$y0 + 2.315}] [expr {$x2 - 0.52}] [expr {$y0 + 2.485}]
+
+    set spans {}
+    set index 0
+    foreach column $columns {
+        lassign $column x gate n_left n_right p_left p_right
+        set name [expr {$index < [llength $names] ? [lindex $names $index] : "g$index"}]
+        device ${name}n sky130_fd_pr__nfet_01v8 $x $yn {w 0.42 l 0.15 nf 1 m 1 guard 0}
+        device ${name}p sky130_fd_pr__pfet_01v8 $x $yp {w 0.84 l 0.15 nf 1 m 1 guard 0}
+        incr index
+
+        # gate line
+        vwire m1 [expr {$x - 1.0}] [expr {$yn - 0.6}] [expr {$yp + 0.855}]
+        foreach {y type w} [list $yn n 0.42 $yp p 0.84] {
+            set offset [pad_y $type $w]
+            foreach pad [list [expr {$y + $offset}] [expr {$y - $offset}]] {
+                rect m1 [expr {$x - 1.15}] [expr {$pad - 0.115}] [expr {$x + 0.145}] [expr {$pad + 0.115}]
+            }
+        }
+        stack m1 m3 [expr {$x - 1.0}] [dict get $ys $gate]
+        dict lappend spans $gate [expr {$x - 1.0}]
+
+        # strips
+        foreach {strip y net} [list -0.22 $yn $n_left 0.22 $yn $n_right -0.22 $yp $p_left 0.22 $yp $p_right] {
+            set xv [expr {$x + $strip}]
+            via m1 $xv $y
+            switch $net {
+                VSS {vwire m2 $xv [expr {$y0 + 1.0}] $y 0.26}
+                VDD {vwire m2 $xv $y [expr {$y0 + 15.8}] 0.26}
+                default {
+                    vwire m2 $xv $y [dict get $ys $net] 0.26
+                    via m2 $xv [dict get $ys $net]
+                    dict lappend spans $net $xv
+                }
+            }
+        }
+
+        # taps
+        set xt [expr {$x + 1.2}]
+        via li $xt [expr {$y0 + 2.4}]
+        vwire m1 $xt [expr {$y0 + 1.0}] [expr {$y0 + 2.4}] 0.29
+        via m1 $xt [expr {$y0 + 1.0}]
+        via li $xt [expr {$y0 + 14.2}]
+        vwire m1 $xt [expr {$y0 + 14.2}] [expr {$y0 + 15.8}] 0.29
+        via m1 $xt [expr {$y0 + 15.8}]
+    }
+    dict for {net points} $spans {
+        set y [dict get $ys $net]
+        hwire m3 [expr {[tcl::mathfunc::min {*}$points] - 0.25}] [expr {[tcl::mathfunc::max {*}$points] + 0.25}] $y
+    }
+    rail VSS [expr {$x1 - 1.0}] [expr {$y0 + 0.5}] [expr {$y0 + 1.5}]
+    rail VDD [expr {$x1 - 1.0}] [expr {$y0 + 15.3}] [expr {$y0 + 16.3}]
+    return $ys
+}
+
+# BUS DRIVER
+# The twelve sink units stand in one column, all in one orientation, with a dummy at each end and two
+# empty slots in the middle for the IBIAS diode and the mirror of the bias block. The steering
+# switches and S4 sit under the column, their logic under those.
+set sink_x 20.0
+set sink_slots {dummy 1 2 3 4 5 6 bias bias 7 8 9 10 11 12 dummy}
+
+proc sink_y {y0 slot} {expr {$y0 + 28.0 + 6.0 * $slot}}
+
+proc busdrv {y0} {
+    set xc $::sink_x
+
+    # STEERING LOGIC
+    set columns {
+        {14.0 RD VSS RDB VDD RDB}
+        {16.4 RDB VSS READ VDD READMID}
+        {18.8 PD VSS READ READMID READ}
+        {21.2 RD VSS PARK VDD PARKMID}
+        {23.6 PD VSS PARK PARKMID PARK}
+    }
+    set ys [gate_row $y0 $columns {READ PARK RDB READMID PARKMID RD PD} {xrdb xread1 xread2 xpark1 xpark2}]
+    net_label RD m3 11.0 [expr {[dict get $ys RD] - 0.15}] 12.0 [expr {[dict get $ys RD] + 0.15}]
+    net_label PD m3 11.0 [expr {[dict get $ys PD] - 0.15}] 12.0 [expr {[dict get $ys PD] + 0.15}]
+    hwire m3 11.0 13.0 [dict get $ys RD]
+    hwire m3 11.0 18.8 [dict get $ys PD]
+
+    # STEERING AND COLUMN SELECT
+    set yr [expr {$y0 + 21.0}]
+    set fet {w 4 l 0.15 nf 1 m 1 guard 0}
+    device xtocout sky130_fd_pr__nfet_01v8 30.0 $yr $fet
+    device xtovdd sky130_fd_pr__nfet_01v8 33.0 $yr $fet
+    device xs4 sky130_fd_pr__nfet_01v8 36.0 $yr $fet
+    set pad [pad_y n 4]
+    foreach {x net} {30.0 READ 33.0 PARK 36.0 COL} {
+        foreach sign {-1 1} {
+            rect m1 [expr {$x - 1.15}] [expr {$yr + $sign * $pad - 0.115}] [expr {$x + 0.145}] [expr {$yr + $sign * $pad + 0.115}]
+        }
+        vwire m1 [expr {$x - 1.0}] [expr {$yr - $pad}] [expr {$yr + $pad}]
+        if {$net ne "COL"} {
+            set yt [dict get $ys $net]
+            hwire m3 [expr {$net eq "READ" ? 16.0 : 23.0}] [expr {$x - 0.75}] $yt
+            stack m3 m4 [expr {$x - 1.0}] $yt
+            vwire m4 [expr {$x - 1.0}] $yt [expr {$yr - $pad}] 0.5
+            stack m1 m4 [expr {$x - 1.0}] [expr {$yr - $pad}]
+        }
+    }
+    net_label COL m1 [expr {36.0 - 1.15}] [expr {$yr - 0.5}] [expr {36.0 - 0.85}] [expr {$yr + 0.5}]
+    via m1 29.78 $yr
+    via m1 33.22 $yr
+    hwire m2 [expr {$xc - 9.55}] 33.38 $yr
+    via m1 30.22 [expr {$yr + 1.0}]
+    via m1 35.78 [expr {$yr + 1.0}]
+    hwire m2 30.06 35.94 [expr {$yr + 1.0}]
+    net_label COUT m2 34.0 [expr {$yr + 0.85}] 35.0 [expr {$yr + 1.15}]
+    via m1 32.78 [expr {$yr - 1.0}]
+    vwire m2 32.78 [expr {$y0 + 15.8}] [expr {$yr - 1.0}]
+    net_label BUS m1 36.105 [expr {$yr - 1.0}] 36.335 [expr {$yr + 1.0}]
+
+    # SINK COLUMN
+    set unit {w 4 l 16 nf 1 m 1 guard 0}
+    set pad [pad_y n 4]
+    set first [sink_y $y0 1]
+    set last [sink_y $y0 14]
+    set bottom [expr {[sink_y $y0 0] - 3.0}]
+    set top [expr {[sink_y $y0 15] + 3.0}]
+    vwire m1 [expr {$xc - 9.55}] $yr $last 0.5
+    via m1 [expr {$xc - 9.55}] $yr
+    vwire m1 [expr {$xc + 9.55}] $bottom $top 0.5
+    vwire m2 $xc [expr {$first - $pad}] [expr {$last + $pad}]
+    for {set slot 0} {$slot < [llength $::sink_slots]} {incr slot} {
+        set role [lindex $::sink_slots $slot]
+        if {$role eq "bias"} continue
+        set y [sink_y $y0 $slot]
+        set name [expr {$role eq "dummy" ? "xsinkdummy$slot" : "xsink$role"}]
+        device $name sky130_fd_pr__nfet_01v8 $xc $y $unit
+        rect m1 [expr {$xc + 8.26}] [expr {$y - 0.15}] [expr {$xc + 9.3}] [expr {$y + 0.15}]
+        if {$role eq "dummy"} {
+            via m1 [expr {$xc - 8.145}] $y
+            hwire m2 [expr {$xc - 8.305}] [expr {$xc + 9.55}] $y
+            via m1 [expr {$xc + 9.55}] $y
+            foreach sign {-1 1} {
+                rect m1 [expr {$xc - 7.98}] [expr {$y + $sign * $pad - 0.115}] [expr {$xc + 9.3}] [expr {$y + $sign * $pad + 0.115}]
+            }
+        } else {
+            rect m1 [expr {$xc - 9.3}] [expr {$y - 0.15}] [expr {$xc - 8.26}] [expr {$y + 0.15}]
+            foreach sign {-1 1} {via m1 $xc [expr {$y + $sign * $pad}]}
+        }
+    }
+    net_label NBIAS m2 [expr {$xc - 0.15}] [sink_y $y0 7] [expr {$xc + 0.15}] [sink_y $y0 8]
+
+    # SUBSTRATE TAPS
+    # The left column reaches VSS through its li at the top, because the SINK line is in the way.
+    ptap_column [expr {$xc - 10.6}] $bottom $top
+    ptap_column [expr {$xc + 10.6}] $bottom $top
+    foreach slot {0 5 10 15} {
+        set y [sink_y $y0 $slot]
+        via li [expr {$xc + 10.6}] $y
+        rect m1 [expr {$xc + 9.55}] [expr {$y - 0.145}] [expr {$xc + 10.6}] [expr {$y + 0.145}]
+    }
+    rail VSS [expr {$xc - 11.0}] [expr {$top + 0.5}] [expr {$top + 1.5}]
+    via m1 [expr {$xc + 9.55}] [expr {$top + 1.0}]
+    vwire m1 [expr {$xc + 9.55}] [expr {$top - 0.5}] [expr {$top + 1.0}] 0.5
+    via li [expr {$xc - 10.6}] [expr {$top - 0.3}]
+    vwire m1 [expr {$xc - 10.6}] [expr {$top - 0.3}] [expr {$top + 1.0}] 0.29
+    via m1 [expr {$xc - 10.6}] [expr {$top + 1.0}]
+}
+
 # TOP CELL
 if {![info exists top]} {set top tulca_core}
 if {![info exists regions]} {set regions {trimdac}}
@@ -307,6 +494,7 @@ set y 0.0
 foreach region $regions {
     switch $region {
         trimdac {trimdac $y; set height 440.0}
+        busdrv {busdrv $y; set height 130.0}
     }
     straps $y [expr {$y + $height}]
     set y [expr {$y + $height}]
