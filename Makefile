@@ -3,11 +3,13 @@ SHELL := /bin/bash
 
 RTL := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := python3 iverilog yosys
+TOOLS := python3 iverilog yosys magic
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+REGIONS := trimdac busdrv pbuf
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line signoff check datasheet clean
+.PHONY: test tools rtl unit line layout signoff check datasheet clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -32,6 +34,22 @@ endif
 unit:
 	python3 tests/run.py
 
+# LAYOUT
+# The core, then each drawn region alone as the cell of its block. Magic can stop on a script error
+# without a failing exit code, so every GDS is removed first and must be there afterwards.
+layout:
+	@test -n "$${PDK_ROOT:-}" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/*.gds
+	$(MAGIC) layout/tulca_core.tcl </dev/null >build/layout/tulca_core.log 2>&1
+	test -s build/layout/tulca_core.gds || { tail build/layout/tulca_core.log >&2; exit 1; }
+	@for region in $(REGIONS); do \
+		echo "TULCA_REGION=$$region $(MAGIC) layout/tulca_core.tcl"; \
+		TULCA_REGION=$$region $(MAGIC) layout/tulca_core.tcl </dev/null >build/layout/tulca_$$region.log 2>&1; \
+		test -s build/layout/tulca_$$region.gds || { tail build/layout/tulca_$$region.log >&2; exit 1; }; \
+	done
+	@grep -h "um2" build/layout/*.log
+
 # ONE DARK AND ONE LIT LINE
 line:
 	signoff sim signoff/tulca.toml cds --corner tt
@@ -54,6 +72,7 @@ datasheet:
 
 check:
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -139,18 +139,37 @@ proc dac_switch {name level y_in side} {
     }
 }
 
+# The resistor pieces are drawn with the width and length that the generated schematic gives, so a
+# change of the trim window in scripts/make_trimdac.py reaches the layout. LVS does not compare
+# resistor bodies and would not notice a difference. Returns {count generator parameters half head}
+# for the pieces named PREFIX0, PREFIX1 and so on, where head is the span of the contact metal
+# from the centre.
+proc dac_pieces {prefix count} {
+    set handle [open cells/tulca_trimdac.spice]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -line -inline [format {^x%s\d+ .* w=(\S+) l=(\S+)$} $prefix] $text]
+    if {[llength $found] != 3 * $count} {
+        error "cells/tulca_trimdac.spice has [expr {[llength $found] / 3}] pieces x$prefix, the layout draws $count"
+    }
+    lassign $found line w l
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set half [expr {($l - 0.16) / 2}]
+    return [list $generator [list w $w l $l m 1 nx 1 guard 0] $half [list [expr {$half + 0.055}] [expr {$half + 2.1}]]]
+}
+
 proc trimdac {y0} {
     set xs $::dac_string_x
     set x_last [dac_column 6]
 
     # STRING
-    set unit {w 5.73 l 4.59 m 1 nx 1 guard 0}
+    lassign [dac_pieces unit 64] generator unit half head
     for {set k -1} {$k <= 64} {incr k} {
         set name [expr {$k < 0 ? "xdummy0" : ($k > 63 ? "xdummy1" : "xunit$k")}]
-        device $name sky130_fd_pr__res_high_po_5p73 $xs [dac_unit_y $y0 $k] $unit 90
+        device $name $generator $xs [dac_unit_y $y0 $k] $unit 90
     }
-    set left [list [expr {$xs - 4.315}] [expr {$xs - 2.27}]]
-    set right [list [expr {$xs + 2.27}] [expr {$xs + 4.315}]]
+    set left [list [expr {$xs - [lindex $head 1]}] [expr {$xs - [lindex $head 0]}]]
+    set right [list [expr {$xs + [lindex $head 0]}] [expr {$xs + [lindex $head 1]}]]
     foreach k {-1 64} {
         set y [dac_unit_y $y0 $k]
         rect m1 [lindex $left 0] [expr {$y - 0.4}] [lindex $right 1] [expr {$y + 0.4}]
@@ -222,10 +241,10 @@ proc trimdac {y0} {
 
     # BOTTOM END
     # Five long pieces from TAP0 down to VSS, joined alternately at the bottom and the top.
-    set yb [expr {$y0 + 76.135}]
-    set head_b {61.03 63.075}
+    lassign [dac_pieces bottom 5] generator piece half head_b
+    set yb [expr {$y0 + 13.0 + $half + 2.16}]
     for {set i 0} {$i < 5} {incr i} {
-        device xbottom$i sky130_fd_pr__res_high_po_5p73 [expr {38.0 + 6.3 * $i}] $yb {w 5.73 l 122.11 m 1 nx 1 guard 0}
+        device xbottom$i $generator [expr {38.0 + 6.3 * $i}] $yb $piece
     }
     for {set i 0} {$i < 4} {incr i} {
         set sign [expr {$i % 2 ? 1 : -1}]
@@ -233,27 +252,27 @@ proc trimdac {y0} {
         rect m1 [expr {$x - 2.845}] [expr {$yb + $sign * [lindex $head_b 0]}] [expr {$x + 6.3 + 2.845}] [expr {$yb + $sign * [lindex $head_b 1]}]
     }
     set tap0 [dac_tap_y $y0 0]
-    set head [expr {$yb + 62.0}]
+    set entry [expr {$yb + $half + 1.0}]
     hwire m2 [expr {[dac_column 1] + 0.22}] 36.15 $tap0
-    vwire m2 36.0 $tap0 $head
-    via m1 36.0 $head
-    vwire m1 63.2 [expr {$y0 + 9.5}] [expr {$yb - 61.5}] 0.5
+    vwire m2 36.0 $tap0 $entry
+    via m1 36.0 $entry
+    vwire m1 63.2 [expr {$y0 + 9.5}] [expr {$yb - $half - 0.5}] 0.5
     via m1 63.2 [expr {$y0 + 9.5}]
 
     # TOP END AND HEADER
     # Eight pieces from the header down to TAP64, joined alternately at the bottom and the top.
     set tap64 [dac_tap_y $y0 64]
-    set yt [expr {$tap64 - 51.5}]
-    set head_t {50.48 52.525}
+    lassign [dac_pieces top 8] generator piece half head_t
+    set yt [expr {$tap64 - $half - 1.075}]
     for {set i 0} {$i < 8} {incr i} {
-        device xtop$i sky130_fd_pr__res_high_po_2p85 [expr {38.0 + 3.45 * $i}] $yt {w 2.85 l 101.01 m 1 nx 1 guard 0}
+        device xtop$i $generator [expr {38.0 + 3.45 * $i}] $yt $piece
     }
     for {set i 0} {$i < 7} {incr i} {
         set sign [expr {$i % 2 ? 1 : -1}]
         set x [expr {38.0 + 3.45 * $i}]
         rect m1 [expr {$x - 1.405}] [expr {$yt + $sign * [lindex $head_t 0]}] [expr {$x + 3.45 + 1.405}] [expr {$yt + $sign * [lindex $head_t 1]}]
     }
-    hwire m2 [expr {$xs - 3.2925}] 62.15 $tap64
+    hwire m2 [expr {([lindex $left 0] + [lindex $left 1]) / 2}] 62.15 $tap64
     via m1 62.15 $tap64
 
     set xh 41.0
@@ -263,7 +282,7 @@ proc trimdac {y0} {
         via m1 [expr {$xh + [strip_x 0.35 4 $k]}] [expr {$yh + ($k % 2 ? 1.5 : -1.5)}]
     }
     hwire m2 38.25 [expr {$xh + 1.44}] [expr {$yh - 1.5}] 0.32
-    vwire m1 38.25 [expr {$yt + 52.0}] [expr {$yh - 1.5}] 0.5
+    vwire m1 38.25 [expr {$yt + $half + 1.5}] [expr {$yh - 1.5}] 0.5
     via m1 38.25 [expr {$yh - 1.5}]
     rail VDD [expr {$xh - 1.44}] [expr {$yh + 1.25}] [expr {$yh + 1.75}]
     via li [expr {$xh + 1.85}] [expr {$yh + 1.5}]
@@ -479,34 +498,98 @@ proc busdrv {y0} {
     via m1 [expr {$xc - 10.6}] [expr {$top + 1.0}]
 }
 
-# TOP CELL
-if {![info exists top]} {set top tulca_core}
-if {![info exists regions]} {set regions {trimdac}}
-if {![info exists gds]} {set gds build/layout/$top.gds}
-if {![info exists ports]} {
-    set ports {VDD VSS IBIAS PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
+# FRONT BUFFER
+# The follower has an n-well of its own on VS, 6 um from the well of the source on VDD.
+proc pbuf {y0} {
+    set y [expr {$y0 + 8.0}]
+    device xsource sky130_fd_pr__pfet_01v8 20.0 $y {w 8 l 5 nf 1 m 1 guard 0}
+    device xfollow sky130_fd_pr__pfet_01v8_lvt 32.0 $y {w 8 l 0.5 nf 1 m 1 guard 0}
+    foreach {x1 x2} {16.5 23.5 29.5 34.5} {
+        rect nwell $x1 [expr {$y0 + 2.4}] $x2 [expr {$y0 + 13.6}]
+        ntap_row [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y0 + 3.0}]
+    }
+
+    # VS
+    via m1 22.645 $y
+    via m1 31.605 $y
+    hwire m2 22.645 31.605 $y
+    via li 30.2 [expr {$y0 + 3.0}]
+    vwire m1 30.2 [expr {$y0 + 3.0}] $y 0.29
+    via m1 30.2 $y
+    net_label VS m2 26.0 [expr {$y - 0.15}] 27.0 [expr {$y + 0.15}]
+
+    # SUPPLIES
+    via m1 17.355 [expr {$y - 2.0}]
+    vwire m2 17.355 [expr {$y0 + 1.0}] [expr {$y - 2.0}] 0.26
+    via li 18.0 [expr {$y0 + 3.0}]
+    vwire m1 18.0 [expr {$y0 + 1.0}] [expr {$y0 + 3.0}] 0.29
+    via m1 18.0 [expr {$y0 + 1.0}]
+    via m1 32.395 [expr {$y + 2.0}]
+    vwire m2 32.395 [expr {$y + 2.0}] [expr {$y0 + 15.5}] 0.26
+    rail VDD 16.0 [expr {$y0 + 0.5}] [expr {$y0 + 1.5}]
+    rail VSS 16.0 [expr {$y0 + 15.0}] [expr {$y0 + 16.0}]
+
+    # GATES
+    set pad [expr {$y + [pad_y p 8]}]
+    net_label PBIAS m1 18.0 [expr {$pad - 0.115}] 22.0 [expr {$pad + 0.115}]
+    net_label COLUMN m1 31.77 [expr {$pad - 0.115}] 32.23 [expr {$pad + 0.115}]
 }
+
+# TOP CELL
+# The floor plan from the bottom: region, base and height in um. Regions not drawn yet keep their place.
+set floor {
+    trimdac 0.0 440.0
+    busdrv 440.0 130.0
+    azstage 570.0 70.0
+    pbuf 640.0 20.0
+}
+set drawn {trimdac busdrv pbuf}
+set core_ports {VDD VSS IBIAS PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
+set block_ports {
+    trimdac {VDD VSS PD T0 T1 T2 T3 T4 T5 VCLAMP}
+    busdrv {VDD VSS NBIAS RD PD COL COUT BUS}
+    pbuf {VDD VSS PBIAS COLUMN VS}
+}
+
+# TULCA_REGION=NAME draws one region alone as the cell of its block, with that block's ports, so that
+# each region can be checked against its own schematic.
+if {[info exists env(TULCA_REGION)]} {
+    set region $env(TULCA_REGION)
+    set top tulca_$region
+    set ports [dict get $block_ports $region]
+    set floor [list $region 0.0 [lindex $floor [expr {[lsearch -exact $floor $region] + 2}]]]
+} else {
+    set top tulca_core
+    set ports $core_ports
+}
+set gds [expr {[info exists env(TULCA_GDS)] ? $env(TULCA_GDS) : "build/layout/$top.gds"}]
 
 drc off
 snap internal
 load $top -force
-set y 0.0
-foreach region $regions {
-    switch $region {
-        trimdac {trimdac $y; set height 440.0}
-        busdrv {busdrv $y; set height 130.0}
-    }
-    straps $y [expr {$y + $height}]
-    set y [expr {$y + $height}]
+set height 0.0
+foreach {region base size} $floor {
+    if {$region in $drawn} {$region $base}
+    set height [expr {$base + $size}]
 }
+straps 0.0 $height
 net_label VSS m3 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] 2.0
 net_label VDD m3 [lindex $vdd_x 0] 0.0 [lindex $vdd_x 1] 2.0
 
+# PD FROM THE HEADER UP TO THE STEERING LOGIC
+if {$top eq "tulca_core"} {
+    set pd_header [expr {432.5 + [pad_y p 5]}]
+    set pd_track [expr {440.0 + 5.5 + 0.9 * 6}]
+    stack m1 m3 36.2 $pd_header
+    vwire m3 36.2 $pd_header $pd_track
+    hwire m3 18.8 36.45 $pd_track
+}
+
 select top cell
-puts "strip $width x $y um, [format %.0f [expr {$width * $y}]] um2"
+puts "$top: $width x $height um, [format %.0f [expr {$width * $height}]] um2"
 file mkdir [file dirname $gds]
 gds write $gds
-if {[info exists check]} {
+if {[info exists env(TULCA_DRC)]} {
     drc on
     drc style drc(full)
     drc check
