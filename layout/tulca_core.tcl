@@ -392,11 +392,12 @@ proc gate_row {y0 columns tracks {names {}}} {
 }
 
 # BUS DRIVER
-# The twelve sink units stand in one column, all in one orientation, with a dummy at each end and two
-# empty slots in the middle for the IBIAS diode and the mirror of the bias block. The steering
-# switches and S4 sit under the column, their logic under those.
+# The twelve sink units stand in one column, all in one orientation, with a dummy at each end. The
+# slot in the middle is kept for the IBIAS diode of the bias block and the one under the top dummy for
+# the NMOS mirror that feeds the PMOS diodes, which sit with source I right above the column. The
+# steering switches and S4 sit under the column, their logic under those.
 set sink_x 20.0
-set sink_slots {dummy 1 2 3 4 5 6 bias bias 7 8 9 10 11 12 dummy}
+set sink_slots {dummy 1 2 3 4 5 6 ibias 7 8 9 10 11 12 mirror dummy}
 
 proc sink_y {y0 slot} {expr {$y0 + 28.0 + 6.0 * $slot}}
 
@@ -453,7 +454,7 @@ proc busdrv {y0} {
     set unit {w 4 l 16 nf 1 m 1 guard 0}
     set pad [pad_y n 4]
     set first [sink_y $y0 1]
-    set last [sink_y $y0 14]
+    set last [sink_y $y0 13]
     set bottom [expr {[sink_y $y0 0] - 3.0}]
     set top [expr {[sink_y $y0 15] + 3.0}]
     vwire m1 [expr {$xc - 9.55}] $yr $last 0.5
@@ -462,7 +463,7 @@ proc busdrv {y0} {
     vwire m2 $xc [expr {$first - $pad}] [expr {$last + $pad}]
     for {set slot 0} {$slot < [llength $::sink_slots]} {incr slot} {
         set role [lindex $::sink_slots $slot]
-        if {$role eq "bias"} continue
+        if {$role in {ibias mirror}} continue
         set y [sink_y $y0 $slot]
         set name [expr {$role eq "dummy" ? "xsinkdummy$slot" : "xsink$role"}]
         device $name sky130_fd_pr__nfet_01v8 $xc $y $unit

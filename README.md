@@ -64,11 +64,13 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
     make check
 
+`make layout` draws the core strip with Magic into build/layout/, and each drawn region alone as the cell of its block; doc/layout.md gives the floor plan and the checks.
+
 `make datasheet` redraws the plots in doc/ from the last sign-off run (it needs matplotlib).
 
 ## Tools
 
 - `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay on signoff/pending the run ends SIGNOFF OPEN.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 and Yosys with read_slang, as installed on the machine.
-- The SKY130 PDK under $PDK_ROOT (sky130A).
+- The SKY130 PDK under $PDK_ROOT (sky130A) and Magic 8.3, as installed on the machine.
 - Python 3.11 with the standard library for the measurement scripts and tests, and matplotlib for the plots only.
