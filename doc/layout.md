@@ -46,14 +46,14 @@ The pbuf follower has an n-well of its own, tied to VS through its own tap, 6 um
 
 `make layout` draws the core, then each drawn region alone as the cell of its block (TULCA_REGION=trimdac, busdrv or pbuf, with that block's ports), into build/layout/. signoff/tulca_core.toml holds those three cells to DRC, LVS against their own schematics and capacitance extraction, and runs the trimdac block bench on the extracted DAC at tt, ss_cold and ff_hot. Setting TULCA_DRC=1 makes the script run Magic's full DRC at the end, which is quick while drawing.
 
-Results of `signoff run signoff/tulca_core.toml -j 2` on the three regions:
+Results of `make layout` and `signoff run signoff/tulca_core.toml -j 2` in a fresh clone of commit 338f64d (the checks run side by side, so their times overlap; the whole run took 51 s):
 
 | Check | Result | Time |
 |---|---|---|
-| make layout (core and three regions) | 4 GDS | 3 s |
-| DRC, KLayout deck and Magic | no violation in each region | 9 s |
-| LVS | trimdac 220 devices and 10 ports, busdrv 25 and 8, pbuf 2 and 5 match | 2 s |
-| extraction, "c" | 1188, 138 and 41 fF of wiring | 2 s |
-| dac_step, smallest step of the extracted DAC | 3.995 mV (tt), 3.772 (ss_cold), 4.210 (ff_hot) | 48 s |
+| make layout, core and three regions | 4 GDS | 3.8 s |
+| DRC, KLayout deck and Magic | no violation in each region | 12 s |
+| LVS | trimdac 220 devices and 10 ports, busdrv 25 and 8, pbuf 2 and 5 match | 6 s |
+| extraction, "c" | 1188, 138 and 41 fF of wiring | 6 s |
+| dac_step, smallest step of the extracted DAC | 3.995 mV (tt), 3.772 (ss_cold), 4.210 (ff_hot) | 50 s |
 
-The extracted DAC wakes up in 750 ns at tt against 651 ns on the schematic, and 916 ns at ss_cold, from the trimdac bench's wake_ns.
+In the same run the extracted DAC woke up in 750 ns at tt, 916 ns at ss_cold and 600 ns at ff_hot (wake_ns of the trimdac bench). The schematic gives 651 ns at tt (`signoff sim signoff/tulca.toml trimdac --corner tt --schematic`).
