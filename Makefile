@@ -7,7 +7,7 @@ TOOLS := python3 iverilog yosys
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line signoff check datasheet clean
+.PHONY: test tools rtl unit line signoff check datasheet crossings clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -51,6 +51,11 @@ signoff:
 # from the run folders of the last signoff run
 datasheet:
 	python3 scripts/plot_datasheet.py build/signoff/tulca
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, outside CI. Writes doc/crossings.md.
+crossings:
+	python3 scripts/crossings.py
 
 check:
 	$(MAKE) --no-print-directory test

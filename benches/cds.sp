@@ -9,6 +9,16 @@ TULCA CDS bench: dark and lit lines, six dark lines in a row, late read
 .param iphoto=40n
 iphoto PIX 0 PWL(0 0 7810n 0 7812n {iphoto} 8810n {iphoto} 8812n 0)
 
+* STEP LIMIT AT RD
+* The late read compares COUT held 20 us with COUT at 1.5 us. At a 20 ns step the COUT step
+* when RD rises leaves 0.09 mV on that figure, so the step is capped at 1 ns for 20 ns there too.
+vstep_limit_rd step_limit_rd 0 PWL(0 0
++ {5060n+tshift} 0 {5061n+tshift} 0 {5062n+tshift} 0 {5063n+tshift} 0 {5064n+tshift} 0 {5065n+tshift} 0 {5066n+tshift} 0
++ {5067n+tshift} 0 {5068n+tshift} 0 {5069n+tshift} 0 {5070n+tshift} 0 {5071n+tshift} 0 {5072n+tshift} 0 {5073n+tshift} 0
++ {5074n+tshift} 0 {5075n+tshift} 0 {5076n+tshift} 0 {5077n+tshift} 0 {5078n+tshift} 0 {5079n+tshift} 0 {5080n+tshift} 0
++ {tline} 0 r=0 td={tstart})
+rstep_limit_rd step_limit_rd 0 1k
+
 .control
 set num_threads=1
 save bus PIX xchannel.xcore.cout xchannel.xcore.vclamp xchannel.xcore.g @m.xchannel.xcore.xazstage.xs2.msky130_fd_pr__nfet_01v8[id]

@@ -1,4 +1,4 @@
-TULCA wake-up bench: PD released, then a dark line whose first sample starts a delay later
+TULCA wake-up bench: PD released as the first sample of a dark line starts, for the shortest first sample
 
 .include ../cells/tulca_channel.spice
 .include line.inc
@@ -6,60 +6,128 @@ TULCA wake-up bench: PD released, then a dark line whose first sample starts a d
 
 .control
 set num_threads=1
-save bus
+save bus xchannel.xcore.vclamp xchannel.xcore.pbias xchannel.xcore.nbias
 
 * Vectors made before the first analysis live in the constants plot and survive every run.
-compose delays values 0 0.25u 0.5u 0.75u 1u 1.25u 1.5u 1.75u 2u 2.5u 3u
-let count = length(delays)
-let errors = vector(count)
+compose coarse values 0.2u 0.3u 0.4u 0.5u 0.6u 0.7u 0.8u 0.9u 1u 1.1u 1.2u 1.3u 1.4u 1.5u 1.6u 1.7u 1.8u 1.9u 2u
+let count = length(coarse)
+let coarse_errors = vector(count)
+let refined = vector(4)
+let refined_errors = vector(4)
 let reference = 0
-let start = 0
+let sample = 0
 let stop = 0
 let read = 0
-let k = 0
+let shortest = 0
 let settled = 1
-let wake_us = 0
+let k = 0
+let release = 2.01u
+let recovery = vector(3)
 
 * REFERENCE LINE, NEVER POWERED DOWN
 alterparam pdlevel=0
-alterparam tstart=0.49u
+alterparam tfirst=2u
 reset
-tran 2n 7.3u 0 20n
-meas tran first find v(bus) at=7.145u
+tran 2n 6.8u 0 20n
+meas tran first find v(bus) at=6.655u
 let reference = first
 
-* DELAY FROM PD RELEASE TO THE FIRST SAMPLE
+* FIRST SAMPLE FROM PD RELEASE
+* PD falls as SEL, AZ and CLP rise at 2.01 us. The rest of the line follows the first sample.
 alterparam pdlevel=1
+alterparam tpd=2.01u
 while k < count
-  let start = 0.49u + delays[k]
-  let stop = start + 6.81u
-  let read = start + 6.655u
+  let sample = coarse[k]
+  let stop = 4.8u + sample
+  let read = 4.655u + sample
   set stoptime = "$&stop"
   set readtime = "$&read"
-  alterparam tstart = $&start
+  alterparam tfirst = $&sample
   reset
   tran 2n $stoptime 0 20n
   meas tran out find v(bus) at=$readtime
-  let errors[k] = 1000 * abs(out - reference)
+  let coarse_errors[k] = 1000 * abs(out - reference)
   let k = k + 1
 end
-print errors
+print coarse_errors
 
-* The first delay from which every later one reads within 1 mV.
+* The shortest coarse length from which every longer one reads within 1 mV
 let k = count - 1
 while k >= 0
-  if errors[k] > 1
+  if coarse_errors[k] > 1
     let settled = 0
   end
   if settled > 0
-    let wake_us = delays[k] * 1e6
+    let shortest = coarse[k]
   end
   let k = k - 1
 end
-if errors[count - 1] > 1
+
+* 20 ns steps below the shortest coarse length
+let k = 0
+if shortest < 0.2u
+  let k = 4
+end
+while k < 4
+  let sample = shortest - 80n + 20n * k
+  let refined[k] = sample
+  let stop = 4.8u + sample
+  let read = 4.655u + sample
+  set stoptime = "$&stop"
+  set readtime = "$&read"
+  alterparam tfirst = $&sample
+  reset
+  tran 2n $stoptime 0 20n
+  meas tran out find v(bus) at=$readtime
+  let refined_errors[k] = 1000 * abs(out - reference)
+  let k = k + 1
+end
+print refined_errors
+let k = 3
+let settled = 1
+if shortest < 0.2u
+  let k = -1
+end
+while k >= 0
+  if refined_errors[k] > 1
+    let settled = 0
+  end
+  if settled > 0
+    let shortest = refined[k]
+  end
+  let k = k - 1
+end
+
+* Wake-up ends with the first sample, when CLP falls 20 ns after AZ.
+let wake_us = (shortest + 20n) * 1e6
+if coarse_errors[count - 1] > 1
   let wake_us = 1e3
 end
-let wake_error_mv = errors[0]
-print wake_us wake_error_mv
+let first_sample_us = shortest * 1e6
+print wake_us first_sample_us
+
+* BIAS RECOVERY
+* PD released at 2.01 us with the clocks idle. Each net's recovery time ends when it last
+* leaves 1 mV of its value at 7 us.
+alterparam tstart=10u
+reset
+tran 2n 7u 0 20n
+meas tran vclamp_final find v(xchannel.xcore.vclamp) at=7u
+meas tran pbias_final find v(xchannel.xcore.pbias) at=7u
+meas tran nbias_final find v(xchannel.xcore.nbias) at=7u
+let recovery[0] = vecmax(time * (abs(v(xchannel.xcore.vclamp) - vclamp_final) gt 1m))
+let recovery[1] = vecmax(time * (abs(v(xchannel.xcore.pbias) - pbias_final) gt 1m))
+let recovery[2] = vecmax(time * (abs(v(xchannel.xcore.nbias) - nbias_final) gt 1m))
+let k = 0
+while k < 3
+  if recovery[k] < release
+    let recovery[k] = release
+  end
+  let k = k + 1
+end
+let vclamp_us = (recovery[0] - release) * 1e6
+let pbias_us = (recovery[1] - release) * 1e6
+let nbias_us = (recovery[2] - release) * 1e6
+print vclamp_us pbias_us nbias_us
 .endc
 .end

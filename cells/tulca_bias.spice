@@ -1,4 +1,4 @@
-.subckt tulca_bias VDD VSS IBIAS PD NBIAS PBIAS NLOAD
+.subckt tulca_bias VDD VSS IBIAS PD NBIAS PBIAS NLOAD ECLIPSE
 
 * NMOS REFERENCE
 * IBIAS diode, one NMOS unit (4/16, 64 um2, gm/I near 8 per volt): 0.34 % ratio spread per unit
@@ -25,5 +25,23 @@ xpdbn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xpdbp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpbiasoff PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnloadoff NLOAD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ANTI-ECLIPSE LEVEL
+* Dark replica of the pixel and column line, less 0.1 V, for the clamp in tulca_colload.
+* Its sinks hang on NLOAD, so they follow the column load and PD cuts them.
+* Four copies of the pixel's reset device at twice the 8 nA that it carries at the end of its soft
+* reset, so they sit about 20 mV below its level. One 4 um device did not track its narrow-width threshold.
+xecreset1 VDD VDD ECRESET VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xecreset2 VDD VDD ECRESET VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xecreset3 VDD VDD ECRESET VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xecreset4 VDD VDD ECRESET VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xecresetsink ECRESET NLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* follower and select at a quarter of the pixel's width and current
+xecfollow VDD ECRESET ECFOLLOW VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xecselect ECFOLLOW VDD ECCOLUMN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 62 kOhm at the 1.2 uA of the replica column, with the reset devices, makes the 0.1 V step below dark
+xecoffset1 ECCOLUMN ECMID VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xecoffset2 ECMID ECLIPSE VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xecsink ECLIPSE NLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends tulca_bias

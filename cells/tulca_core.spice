@@ -8,7 +8,7 @@
 .subckt tulca_core VDD VSS IBIAS PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN
 
 * COLUMN LOAD AND FRONT BUFFER
-xload COLUMN NLOAD VSS tulca_colload
+xload COLUMN NLOAD VSS VDD PBIAS ECLIPSE RD PD tulca_colload
 xpbuf VDD VSS PBIAS COLUMN VS tulca_pbuf
 * wire estimate
 cvs VS VSS 20f
@@ -24,10 +24,11 @@ ccout COUT VSS 20f
 xbusdrv VDD VSS NBIAS RD PD COL COUT BUS tulca_busdrv
 
 * BIAS
-xbias VDD VSS IBIAS PD NBIAS PBIAS NLOAD tulca_bias
+xbias VDD VSS IBIAS PD NBIAS PBIAS NLOAD ECLIPSE tulca_bias
 * bias lines across the core (wire estimate)
 cnbias NBIAS VSS 30f
 cpbias PBIAS VSS 30f
 cnload NLOAD VSS 20f
+ceclipse ECLIPSE VSS 20f
 
 .ends tulca_core

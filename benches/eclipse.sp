@@ -1,0 +1,78 @@
+TULCA eclipse bench: photocurrent on through the whole line, against the bus at 300 mV of swing
+
+.include ../cells/tulca_channel.spice
+.include line.inc
+.include channel.inc
+
+* PHOTOCURRENT
+* ilit flows over the 1 us integration only, as in the ramp bench, and iwhole for the whole line.
+.param ilit=0 iwhole=0
+ilit PIX 0 PWL(0 0 1010n 0 1012n {ilit} 2010n {ilit} 2012n 0)
+iwhole PIX 0 {iwhole}
+
+.control
+set num_threads=1
+save bus PIX xchannel.column
+
+* Vectors made before the first analysis live in the constants plot and survive every run.
+compose wholes values 0.1u 0.3u 1u 3u 10u
+let lits = vector(3)
+let swings = vector(3)
+let lit_bus = vector(3)
+let whole_bus = vector(5)
+let low_swing = 0
+let high_swing = 0
+let bus_300 = 0
+let k = 0
+
+* SWING SCALE
+* A dark line, a line at 55 nA, and a line at the current that the first two put at 300 mV.
+* Swing is counted from the dark line, as in the ramp bench.
+let lits[1] = 55n
+while k < 3
+  if k = 2
+    let lits[2] = lits[1] * 0.3 / (swings[1] - swings[0])
+  end
+  let current = lits[k]
+  alterparam ilit = $&current
+  alterparam iwhole = 0
+  reset
+  tran 2n 6.8u 0 20n
+  meas tran signal find v(PIX) at=4.01u
+  meas tran level find v(PIX) at=6.655u
+  meas tran out find v(bus) at=6.655u
+  let swings[k] = level - signal
+  let lit_bus[k] = out
+  let k = k + 1
+end
+let low_swing = swings[1] - swings[0]
+let high_swing = swings[2] - swings[0]
+let bus_300 = lit_bus[1] + (lit_bus[2] - lit_bus[1]) * (0.3 - low_swing) / (high_swing - low_swing)
+
+* WHOLE-LINE PHOTOCURRENT
+let k = 0
+while k < 5
+  let current = wholes[k]
+  alterparam ilit = 0
+  alterparam iwhole = $&current
+  reset
+  tran 2n 6.8u 0 20n
+  meas tran out find v(bus) at=6.655u
+  let whole_bus[k] = out
+  let k = k + 1
+end
+print whole_bus
+
+* The second lit line must land within 20 mV of 300 mV, or the scale is not trusted.
+let bus_dark_mv = 1000 * lit_bus[0]
+let bus_300_mv = 1000 * bus_300
+let scale_swing_mv = 1000 * high_swing
+let lowest_mv = 1000 * vecmin(whole_bus)
+let eclipse_mv = lowest_mv - bus_300_mv
+if abs(high_swing - 0.3) > 0.02
+  echo "eclipse: the second lit line reads $&scale_swing_mv mV of swing, not 300 mV"
+  let eclipse_mv = -1000
+end
+print bus_dark_mv bus_300_mv scale_swing_mv lowest_mv eclipse_mv
+.endc
+.end

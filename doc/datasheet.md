@@ -55,12 +55,15 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 | Dark error after trim (mV) | 0.79 | 0.78 | 0.51 | 0.94 | 4 |
 | Trim code chosen | 25 | 29 | 35 | 22 | |
 | Settling to 1 mV on 2 pF (ns) | | 66 | 77 | | 100 |
-| Wake-up to 1 mV (us) | | 0 | | | 2 |
+| Wake-up to 1 mV (us) | 1.76 | 1.92 | | | 2 |
 | Read noise at 85 C, estimate (uV rms) | 482 | 479 | 479 | 491 | 700 |
-| Active power (uW) | 92.5 | | | | 150 |
+| Active power (uW) | 97.0 | | | | 150 |
 | AZ loop phase margin (deg) | 120 | 118 | 121 | 120 | 45 min |
-| Dark spread of six lines after a lit one (mV) | 0.24 | 0.21 | 0.17 | 0.23 | 1 (project) |
-| COUT drift, second sample held 20 us (mV) | -0.03 | -0.17 | -1.11 | -1.45 | 2 (project) |
+| Dark spread of six lines after a lit one (mV) | 0.06 | 0.06 | 0.07 | 0.07 | 1 (project) |
+| COUT drift, second sample held 20 us (mV) | -0.12 | -0.09 | -1.07 | -1.44 | 2 (project) |
+| Eclipse: lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing (mV) | 198 | 49 | 140 | 354 | 0 min (project) |
+
+The wake-up, power, dark-spread, COUT-drift and eclipse rows come from `signoff sim signoff/tulca.toml BENCH --corner CORNER` on the schematic after the anti-eclipse clamp and the 1 ns step through the column read were added, and the other rows from the CI run. The earlier dark spreads of 0.17 to 0.24 mV were mostly numerical error of a 20 ns step.
 
 The linear ranges at ss_hot and ff_hot end at the last point of the ramp, so the true range is at least that. At ss_cold the column sink leaves saturation beyond about 380 mV of swing.
 
@@ -69,6 +72,12 @@ The linear ranges at ss_hot and ff_hot end at the last point of the ramp, so the
 ![Dark output over 40 mismatch seeds at each corner, code 32](fpn.png)
 
 Both plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of the CI run on commit 325588b, whose figures equal those of 4f295ad.
+
+## Anti-eclipse clamp
+
+In an array the photocurrent flows for the whole line. A strong one discharges the pixel again between the pixel reset and the second sample, so without a clamp both samples sit at the floor and a very bright pixel reads as dark. While RD is high, a small amplifier in tulca_colload compares the column line with ECLIPSE and, when the column falls below it, drives a low-threshold follower that holds the column there. ECLIPSE comes from a dark replica in tulca_bias: four copies of the pixel's reset device at twice its current density, a quarter-size follower and select, and 62 kOhm of poly that carries the replica's 1.2 uA, all on sinks from the column-load gate line. It lies 95 to 107 mV below the dark column over the five corners.
+
+An overexposed pixel then reads the clamp level against a floored first sample. This does not reach the output of a saturated pixel, but it stays above the bus at 300 mV of swing, the top of the specified linear range, for 0.1 to 10 uA at every corner (table above, eclipse row). At the dark level the amplifier holds the follower's gate within 25 mV of VSS, so the clamp takes under 1 fA from a valid pixel. Adding it moved the dark and lit lines of the cds, fpn, ramp and settle benches by 0.06 mV or less. The clamp loop has a phase margin of 67 to 73 degrees at 3.3 to 4.4 MHz when engaged (loop broken at the follower gate, 1 uA through the whole line, five corners). PD pulls the follower's gate to VSS and, through PBIAS and the column-load gate line, cuts the amplifier and the replica. They add 4.5 uW in the read state.
 
 ## Trim at wafer test
 
@@ -87,7 +96,7 @@ The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no l
 
 ## Power down
 
-With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 9 nA at tt and 0.17 uA at ff_hot, where it comes from was not traced (power bench, tt in the CI run, ff_hot from `signoff sim signoff/tulca.toml power --corner ff_hot` on commit 4f295ad). A line may start its first sample as PD falls: at ss_cold that line reads 0.56 mV from a line that was never powered down.
+With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 9 nA at tt and 0.17 uA at ff_hot, where it comes from was not traced (power bench, tt in the CI run, ff_hot from `signoff sim signoff/tulca.toml power --corner ff_hot` on commit 4f295ad). A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.92 us at ss_cold). It is set by NBIAS, which is kicked by about 0.1 V when the bus sink restarts and takes 1.3 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md).
 
 ## Read noise
 
@@ -98,4 +107,4 @@ ngspice has no periodic noise analysis, so the read noise is an estimate from .n
 - The core is not drawn, so every figure is from the schematic. FPN and settling must still be shown on the extracted core.
 - The real-number model and its agreement with the transistors.
 - The trim search's own bench, reset test and routed flow.
-- The runs of each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors).
+- The runs of each block's shortest bench at the crossings of the ranges are recorded in doc/crossings.md (`make crossings`). They must be run again once S1 conducts at sf_cold.
