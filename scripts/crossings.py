@@ -23,6 +23,7 @@ BENCHES = [
     ("settle", "bus driver"),
     ("eclipse", "anti-eclipse clamp"),
     ("azloop", "stability of the auto-zero loop"),
+    ("ecloop", "stability of the anti-eclipse clamp loop"),
 ]
 
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: [^:]*)?: (?P<figures>.+)$")

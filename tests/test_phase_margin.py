@@ -13,9 +13,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join("scripts", "phase_margin.py")
 
-spec = importlib.util.spec_from_file_location("azloop", os.path.join(ROOT, "benches", "azloop.py"))
-azloop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(azloop)
+spec = importlib.util.spec_from_file_location("loop", os.path.join(ROOT, "benches", "loop.py"))
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
 
 
 def run_script(*arguments):
@@ -98,14 +98,14 @@ class Refusals(ScriptCase):
 
 class GateBreak(unittest.TestCase):
 
-    def broken(self, path):
+    def broken(self, path, name="azloop"):
         with open(path) as handle:
-            return azloop.break_gate(handle.read())
+            return loop.break_gate(handle.read(), loop.LOOPS[name])
 
-    def assertRefused(self, path, words):
+    def assertRefused(self, path, words, name="azloop"):
         stderr = io.StringIO()
         with contextlib.redirect_stderr(stderr), self.assertRaises(SystemExit) as exit:
-            self.broken(path)
+            self.broken(path, name)
         self.assertNotEqual(exit.exception.code, 0)
         self.assertIn(words, stderr.getvalue())
 
@@ -117,7 +117,8 @@ class GateBreak(unittest.TestCase):
         broken = [line for line in lines if line.startswith("xm ")]
         self.assertEqual(len(broken), 1)
         self.assertTrue(broken[0].startswith("xm D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt "))
-        self.assertIn("lprobe G gate_probe 1e9", lines)
+        self.assertIn("vsense G gate_sense 0", lines)
+        self.assertIn("lprobe gate_sense gate_probe 1e9", lines)
         self.assertIn("cprobe gate_probe probe_drive 1", lines)
         self.assertIn("vprobe probe_drive VSS dc 0 ac 1", lines)
         self.assertLess(lines.index("vprobe probe_drive VSS dc 0 ac 1"), lines.index(".ends tulca_azstage"))
@@ -131,7 +132,7 @@ class GateBreak(unittest.TestCase):
         self.assertIn("Xxm D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 "
                       "ad=5.8 as=5.8 pd=40.58 ps=40.58", lines)
         self.assertFalse(any(line.startswith("+") for line in lines))
-        self.assertLess(lines.index("lprobe G gate_probe 1e9"), lines.index(".ENDS TULCA_AZSTAGE"))
+        self.assertLess(lines.index("vsense G gate_sense 0"), lines.index(".ENDS TULCA_AZSTAGE"))
 
     def test_extracted_fingers(self):
         # both fingers, one with drain and source swapped, and nothing else on G moves
@@ -143,13 +144,40 @@ class GateBreak(unittest.TestCase):
         self.assertIn("X4 D AZB G VDD sky130_fd_pr__pfet_01v8 ad=0.24 pd=2.26 as=0.24 ps=2.26 w=0.84 l=0.5", lines)
         self.assertIn("C0 G VSS 3.1f", lines)
         self.assertLess(lines.index("X7 D gate_probe COUT VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 "
-                                    "ps=20.58 w=10 l=0.5"), lines.index("lprobe G gate_probe 1e9"))
+                                    "ps=20.58 w=10 l=0.5"), lines.index("vsense G gate_sense 0"))
         self.assertLess(lines.index("vprobe probe_drive VSS dc 0 ac 1"), lines.index(".ends"))
 
     def test_m_not_found_in_one_block(self):
         self.assertRefused(case("azstage_twice.spice"), "more than one subcircuit")
-        self.assertRefused(case("azstage_absent.spice"), "no NMOS with drain on D")
+        self.assertRefused(case("azstage_absent.spice"), "no NMOS for M with its drain and source on cout and d")
         self.assertRefused(case("azstage_none.spice"), "not a block of the core")
+
+    def test_clamp_follower(self):
+        # the follower's gate net is taken as found, in the block and in an extraction
+        path = os.path.join(ROOT, "cells", "tulca_colload.spice")
+        text, cell, fingers = self.broken(path, "ecloop")
+        self.assertEqual((cell, fingers), ("tulca_colload", 1))
+        lines = text.splitlines()
+        broken = [line for line in lines if "gate_probe COLUMN" in line]
+        self.assertEqual(len(broken), 1)
+        self.assertTrue(broken[0].startswith("xecpullup VDD gate_probe COLUMN VSS sky130_fd_pr__nfet_01v8_lvt "))
+        self.assertIn("vsense ECOUT gate_sense 0", lines)
+        text, cell, fingers = self.broken(case("core_extracted.spice"), "ecloop")
+        self.assertEqual((cell, fingers), ("tulca_core", 1))
+        lines = text.splitlines()
+        self.assertIn("X9 COLUMN gate_probe VDD VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 "
+                      "w=1 l=0.5", lines)
+        self.assertIn("vsense net_31_12_0 gate_sense 0", lines)
+
+    def test_clamp_follower_fingers_on_two_gates(self):
+        self.assertRefused(case("clamp_split_gate.spice"), "gates on 2 nets", "ecloop")
+        self.assertRefused(case("azstage_absent.spice"), "no NMOS for the clamp follower", "ecloop")
+
+    def test_no_loop_named(self):
+        result = subprocess.run([sys.executable, os.path.join("benches", "loop.py"), "noloop"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("usage", result.stderr)
 
 
 if __name__ == "__main__":
