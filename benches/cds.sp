@@ -9,6 +9,12 @@ TULCA CDS bench: dark and lit lines, six dark lines in a row, late read
 .param iphoto=40n
 iphoto PIX 0 PWL(0 0 7810n 0 7812n {iphoto} 8810n {iphoto} 8812n 0)
 
+* DAC TEST CURRENT
+* 1 uA driven into VCLAMP while S2 is open in the late-read run gives the DAC's output
+* resistance, which turns the shift of VCLAMP during auto-zero into the clamp current.
+.param itest=0
+itest 0 xchannel.xcore.vclamp PWL(0 0 12u 0 12.002u {itest})
+
 * STEP LIMIT AT RD
 * The late read compares COUT held 20 us with COUT at 1.5 us. At a 20 ns step the COUT step
 * when RD rises leaves 0.09 mV on that figure, so the step is capped at 1 ns for 20 ns there too.
@@ -21,7 +27,7 @@ rstep_limit_rd step_limit_rd 0 1k
 
 .control
 set num_threads=1
-save bus PIX xchannel.xcore.cout xchannel.xcore.vclamp xchannel.xcore.g @m.xchannel.xcore.xazstage.xs2.msky130_fd_pr__nfet_01v8[id]
+save bus PIX xchannel.xcore.cout xchannel.xcore.vclamp xchannel.xcore.g
 tran 2n 54.4u 0 20n
 
 * line 1 dark, line 2 lit, lines 3 to 8 dark
@@ -61,20 +67,27 @@ meas tran vclamp_idle find v(xchannel.xcore.vclamp) at=6.6u
 meas tran cout_az find v(xchannel.xcore.cout) at=4.0u
 meas tran gate_az find v(xchannel.xcore.g) at=4.0u
 let clamp_shift_mv = 1000 * (vclamp_az - vclamp_idle)
-* Only source I may flow through S2 into the DAC during auto-zero.
-meas tran clamp_current find @m.xchannel.xcore.xazstage.xs2.msky130_fd_pr__nfet_01v8[id] at=4.0u
-let clamp_ua = 1e6 * abs(clamp_current)
-print clamp_shift_mv cout_az gate_az clamp_ua
+print clamp_shift_mv cout_az gate_az
+set clamp_shift_mv = "$&clamp_shift_mv"
 
 * LATE READ
 * The second sample is held 20 us. COUT must not drift from its value at 1.5 us.
 alterparam tsecond=20u
 alterparam iphoto=0
+alterparam itest=1u
 reset
 tran 2n 25.5u 0 20n
 meas tran cout_early find v(xchannel.xcore.cout) at=6.555u
 meas tran cout_late find v(xchannel.xcore.cout) at=25.055u
 let late_read_mv = 1000 * (cout_late - cout_early)
 print late_read_mv
+
+* CLAMP CURRENT
+* Only source I may flow through S2 into the DAC during auto-zero.
+meas tran vclamp_unloaded find v(xchannel.xcore.vclamp) at=11.9u
+meas tran vclamp_loaded find v(xchannel.xcore.vclamp) at=24.9u
+let dac_kohm = (vclamp_loaded - vclamp_unloaded) / 1u / 1k
+let clamp_ua = $clamp_shift_mv / dac_kohm
+print dac_kohm clamp_ua
 .endc
 .end
