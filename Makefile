@@ -5,7 +5,7 @@ RTL := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := python3 iverilog yosys magic
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-REGIONS := trimdac busdrv pbuf
+REGIONS := trimdac busdrv pbuf colload
 
 export TMPDIR := /tmp
 

@@ -82,6 +82,12 @@ proc ptap_column {x y1 y2} {
     rect psc [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
 }
 
+proc ptap_row {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect psc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
+
 proc ntap_row {x1 x2 y} {
     rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
@@ -93,6 +99,8 @@ set width 75.0
 set vss_x {69.5 72.0}
 set vdd_x {72.5 75.0}
 set channel_x {66.5 68.8}
+set eclipse_x 66.85
+set nload_x 67.75
 
 proc straps {y1 y2} {
     rect m3 [lindex $::vss_x 0] $y1 [lindex $::vss_x 1] $y2
@@ -139,18 +147,18 @@ proc dac_switch {name level y_in side} {
     }
 }
 
-# The resistor pieces are drawn with the width and length that the generated schematic gives, so a
-# change of the trim window in scripts/make_trimdac.py reaches the layout. LVS does not compare
-# resistor bodies and would not notice a difference. Returns {count generator parameters half head}
-# for the pieces named PREFIX0, PREFIX1 and so on, where head is the span of the contact metal
-# from the centre.
-proc dac_pieces {prefix count} {
-    set handle [open cells/tulca_trimdac.spice]
+# The resistor pieces are drawn with the width and length that the schematic gives, so a change of
+# the trim window in scripts/make_trimdac.py reaches the layout. LVS does not compare resistor
+# bodies and would not notice a difference. Returns {generator parameters half head} for the pieces
+# of CELL named PREFIX0, PREFIX1 and so on (or PREFIX1, PREFIX2), where head is the span of the
+# contact metal from the centre.
+proc pieces {cell prefix count} {
+    set handle [open cells/$cell.spice]
     set text [read $handle]
     close $handle
     set found [regexp -all -line -inline [format {^x%s\d+ .* w=(\S+) l=(\S+)$} $prefix] $text]
     if {[llength $found] != 3 * $count} {
-        error "cells/tulca_trimdac.spice has [expr {[llength $found] / 3}] pieces x$prefix, the layout draws $count"
+        error "cells/$cell.spice has [expr {[llength $found] / 3}] pieces x$prefix, the layout draws $count"
     }
     lassign $found line w l
     set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
@@ -163,7 +171,7 @@ proc trimdac {y0} {
     set x_last [dac_column 6]
 
     # STRING
-    lassign [dac_pieces unit 64] generator unit half head
+    lassign [pieces tulca_trimdac unit 64] generator unit half head
     for {set k -1} {$k <= 64} {incr k} {
         set name [expr {$k < 0 ? "xdummy0" : ($k > 63 ? "xdummy1" : "xunit$k")}]
         device $name $generator $xs [dac_unit_y $y0 $k] $unit 90
@@ -241,7 +249,7 @@ proc trimdac {y0} {
 
     # BOTTOM END
     # Five long pieces from TAP0 down to VSS, joined alternately at the bottom and the top.
-    lassign [dac_pieces bottom 5] generator piece half head_b
+    lassign [pieces tulca_trimdac bottom 5] generator piece half head_b
     set yb [expr {$y0 + 13.0 + $half + 2.16}]
     for {set i 0} {$i < 5} {incr i} {
         device xbottom$i $generator [expr {38.0 + 6.3 * $i}] $yb $piece
@@ -262,7 +270,7 @@ proc trimdac {y0} {
     # TOP END AND HEADER
     # Eight pieces from the header down to TAP64, joined alternately at the bottom and the top.
     set tap64 [dac_tap_y $y0 64]
-    lassign [dac_pieces top 8] generator piece half head_t
+    lassign [pieces tulca_trimdac top 8] generator piece half head_t
     set yt [expr {$tap64 - $half - 1.075}]
     for {set i 0} {$i < 8} {incr i} {
         device xtop$i $generator [expr {38.0 + 3.45 * $i}] $yt $piece
@@ -536,20 +544,305 @@ proc pbuf {y0} {
     net_label COLUMN m1 31.77 [expr {$pad - 0.115}] 32.23 [expr {$pad + 0.115}]
 }
 
+# BIAS
+# Beside the sink column. Only the anti-eclipse level is drawn so far, in the right part of the area
+# at x 47.5 to 66, so that the rest of the block fits at x 31 to 47.
+proc bias {y0} {
+    bias_eclipse_level $y0
+}
+
+# ANTI-ECLIPSE LEVEL
+# Sinks on the bottom row, the four reset copies, follower and select above them, and the two offset
+# resistors standing at the right with ECMID joined at their top heads. NLOAD runs along the bottom
+# from the left edge, where the column-load gate line will meet it, to its channel track.
+proc bias_eclipse_level {y0} {
+    set ya [expr {$y0 + 30.5}]
+    set yb [expr {$y0 + 34.0}]
+    set nload_y [expr {$y0 + 28.6}]
+    set reset_y [expr {$y0 + 32.8}]
+    set column_y [expr {$y0 + 31.6}]
+
+    # SINKS
+    device xecresetsink sky130_fd_pr__nfet_01v8 53.5 $ya {w 0.42 l 10.5 nf 1 m 1 guard 0}
+    device xecsink sky130_fd_pr__nfet_01v8 61.2 $ya {w 2 l 2 nf 1 m 1 guard 0}
+    vwire m1 53.5 $nload_y [expr {$ya + [pad_y n 0.42]}] 0.3
+    vwire m1 61.2 $nload_y [expr {$ya + [pad_y n 2]}] 0.3
+    via m1 53.5 $nload_y
+    via m1 61.2 $nload_y
+    hwire m2 47.5 $::nload_x $nload_y
+    via m2 $::nload_x $nload_y
+    lappend ::channel(NLOAD) $nload_y
+    hwire m1 58.78 60.17 $ya 0.2
+    vwire m1 59.5 [expr {$y0 + 26.5}] $ya 0.3
+    via m1 59.5 [expr {$y0 + 26.5}]
+    via m1 48.105 $ya
+    vwire m2 48.105 $ya $reset_y 0.26
+
+    # RESET COPIES, FOLLOWER AND SELECT
+    # The reset copies take drain and gate from VDD through their left strip; the lone lower gate
+    # pad needs no tie, being large enough for the met1 area rule.
+    set reset {w 0.5 l 0.5 nf 1 m 1 guard 0}
+    set pad [pad_y n 0.5]
+    for {set k 1} {$k <= 4} {incr k} {
+        set x [expr {46.7 + 1.6 * $k}]
+        device xecreset$k sky130_fd_pr__nfet_01v8_lvt $x $yb $reset
+        rect m1 [expr {$x - 0.51}] [expr {$yb + $pad - 0.115}] [expr {$x + 0.23}] [expr {$yb + $pad + 0.115}]
+        vwire m1 [expr {$x - 0.395}] $yb [expr {$y0 + 36.5}] 0.23
+        via m1 [expr {$x - 0.395}] [expr {$y0 + 36.5}]
+        via m1 [expr {$x + 0.395}] $yb
+        vwire m2 [expr {$x + 0.395}] $reset_y $yb 0.26
+    }
+    hwire m2 48.105 55.3 $reset_y
+    device xecfollow sky130_fd_pr__nfet_01v8_lvt 55.3 $yb {w 1 l 0.5 nf 1 m 1 guard 0}
+    via m1 55.3 [expr {$yb - [pad_y n 1] - 0.05}]
+    vwire m2 55.3 $reset_y [expr {$yb - [pad_y n 1] - 0.05}] 0.26
+    via m1 54.905 $yb
+    vwire m2 54.905 $yb [expr {$y0 + 36.5}] 0.26
+    device xecselect sky130_fd_pr__nfet_01v8 57.3 $yb {w 0.5 l 0.15 nf 1 m 1 guard 0}
+    hwire m1 55.58 57.195 $yb 0.2
+    rect m1 57.155 [expr {$yb - 0.9}] 57.445 [expr {$yb - 0.41}]
+    via m1 57.3 [expr {$yb + 0.6}]
+    vwire m2 57.3 [expr {$yb + 0.6}] [expr {$y0 + 36.5}] 0.26
+    via m1 57.52 $yb
+    vwire m2 57.52 $column_y $yb 0.26
+
+    # OFFSET RESISTORS
+    lassign [pieces tulca_bias ecoffset 2] generator piece half head
+    set yr [expr {($ya + $column_y + [lindex $head 0] + [lindex $head 1]) / 2}]
+    device xecoffset1 $generator 64.2 $yr $piece
+    device xecoffset2 $generator 65.4 $yr $piece
+    set top [expr {$yr + ([lindex $head 0] + [lindex $head 1]) / 2}]
+    hwire m1 64.2 65.4 $top 0.3
+    via m1 64.2 $column_y
+    hwire m2 57.52 64.2 $column_y
+    via m1 65.4 $ya
+    via m1 62.345 $ya
+    hwire m2 62.345 $::eclipse_x $ya
+    via m2 $::eclipse_x $ya
+    lappend ::channel(ECLIPSE) $ya
+
+    # SUPPLIES AND TAPS
+    ptap_row 47.5 66.0 [expr {$y0 + 27.7}]
+    foreach x {50.0 59.5 65.0} {
+        via li $x [expr {$y0 + 27.7}]
+    }
+    foreach x {50.0 65.0} {
+        vwire m1 $x [expr {$y0 + 26.5}] [expr {$y0 + 27.7}] 0.29
+        via m1 $x [expr {$y0 + 26.5}]
+    }
+    rail VSS 47.3 [expr {$y0 + 26.0}] [expr {$y0 + 27.0}]
+    rail VDD 47.3 [expr {$y0 + 36.0}] [expr {$y0 + 37.0}]
+
+    net_label NLOAD m2 47.5 [expr {$nload_y - 0.15}] 48.5 [expr {$nload_y + 0.15}]
+    net_label ECLIPSE m2 66.0 [expr {$ya - 0.15}] 66.6 [expr {$ya + 0.15}]
+}
+
+# COLUMN LOAD
+# Beside pbuf at the top of the strip. The clamp pair and its tail sit in two n-wells on the VDD rail,
+# the mirror and the switches above them under the VSS rail, and the sink with the clamp follower
+# above that rail on the COLUMN line, which runs along the top. The 12 x 12 um compensation MIM
+# covers the right half, its bottom plate on VSS, so nothing on met3 may pass under it.
+proc colload {y0} {
+    set yp [expr {$y0 + 5.3}]
+    set ys [expr {$y0 + 4.3}]
+    set yn [expr {$y0 + 12.6}]
+    set ye [expr {$y0 + 9.3}]
+    set yc [expr {$y0 + 20.2}]
+    set eclipse_y [expr {$y0 + 2.6}]
+    set ecpair_y [expr {$y0 + 4.3}]
+    set rdb_y [expr {$y0 + 11.0}]
+
+    # CLAMP PAIR
+    # Level on the left, sense on the right, sources in the middle on a well of their own (ECPAIR).
+    rect nwell 36.2 [expr {$y0 + 1.8}] 41.6 [expr {$y0 + 8.6}]
+    ntap_row 36.6 41.2 [expr {$y0 + 2.3}]
+    set pair {w 4 l 1 nf 1 m 1 guard 0}
+    device xeclevel sky130_fd_pr__pfet_01v8 37.6 $yp $pair
+    device xecsense sky130_fd_pr__pfet_01v8 40.0 $yp $pair
+    set pad [pad_y p 4]
+    foreach sign {-1 1} {
+        set y [expr {$yp + $sign * $pad}]
+        rect m1 36.285 [expr {$y - 0.115}] 38.08 [expr {$y + 0.115}]
+        rect m1 39.52 [expr {$y - 0.115}] 42.015 [expr {$y + 0.115}]
+    }
+    vwire m1 36.4 $eclipse_y [expr {$yp + $pad}] 0.26
+    via m1 36.4 $eclipse_y
+    vwire m1 41.9 [expr {$yp - $pad}] $yc 0.23
+    via m1 41.9 $yc
+    hwire m1 38.13 39.47 $yp
+    via li 38.8 [expr {$y0 + 2.3}]
+    vwire m1 38.8 [expr {$y0 + 2.3}] $yp 0.29
+    via m1 38.8 $ecpair_y
+    foreach x {36.955 40.645} {
+        via m1 $x [expr {$y0 + 7.0}]
+        vwire m2 $x [expr {$y0 + 7.0}] [expr {$yn - 1.145}]
+        via m1 $x [expr {$yn - 1.145}]
+    }
+
+    # TAIL, ENABLE AND RDB INVERTER PMOS
+    rect nwell 42.9 [expr {$y0 + 1.8}] 50.9 [expr {$y0 + 8.6}]
+    ntap_row 43.3 50.5 [expr {$y0 + 2.3}]
+    device xecenable sky130_fd_pr__pfet_01v8 43.9 $ys {w 1 l 0.15 nf 1 m 1 guard 0}
+    device xectail sky130_fd_pr__pfet_01v8 47.6 $ys {w 2 l 5 nf 1 m 1 guard 0}
+    set pad [pad_y p 1]
+    foreach sign {-1 1} {
+        set y [expr {$ys + $sign * $pad}]
+        rect m1 42.985 [expr {$y - 0.115}] 44.045 [expr {$y + 0.115}]
+    }
+    via m1 43.68 $ecpair_y
+    hwire m2 38.8 43.68 $ecpair_y
+    hwire m1 44.005 45.07 $ys 0.2
+    set pad [pad_y p 2]
+    vwire m1 46.5 [expr {$ys - $pad}] [expr {$ys + $pad}]
+    stack m1 m3 46.5 [expr {$y0 + 3.6}]
+    vwire m3 46.5 $y0 [expr {$y0 + 3.6}]
+    hwire m1 50.13 51.0 $ys 0.2
+    vwire m1 50.9 [expr {$y0 + 1.0}] [expr {$y0 + 7.3}] 0.29
+    via m1 50.9 [expr {$y0 + 1.0}]
+    via m1 50.9 [expr {$y0 + 7.3}]
+    foreach x {45.5 49.0} {
+        via li $x [expr {$y0 + 2.3}]
+        vwire m1 $x [expr {$y0 + 1.0}] [expr {$y0 + 2.3}] 0.29
+        via m1 $x [expr {$y0 + 1.0}]
+    }
+
+    # RDB line at x 43.1 from the enable gate up to the clamp-off switch, RD line at x 45.1
+    set yi [expr {$y0 + 7.3}]
+    device xrdbp sky130_fd_pr__pfet_01v8 44.1 $yi {w 0.84 l 0.15 nf 1 m 1 guard 0}
+    vwire m1 43.1 [expr {$ys - [pad_y p 1]}] [expr {$yn + 0.1}] 0.23
+    set pad [pad_y p 0.84]
+    foreach sign {-1 1} {
+        set y [expr {$yi + $sign * $pad}]
+        rect m1 43.955 [expr {$y - 0.115}] 45.215 [expr {$y + 0.115}]
+    }
+    hwire m1 43.215 43.995 $yi 0.2
+    via m1 44.32 $yi
+    hwire m2 44.32 50.9 $yi
+    stack m1 m3 45.1 [expr {$y0 + 6.3}]
+    vwire m3 45.1 $y0 [expr {$y0 + 6.3}]
+    vwire m1 45.1 [expr {$y0 + 6.3}] [expr {$yn + [pad_y n 0.42]}] 0.23
+
+    # MIRROR
+    # Turned on their side, drains at the bottom on the risers from the pair, sources at the top.
+    set mirror {w 1 l 2 nf 1 m 1 guard 0}
+    device xecdiode sky130_fd_pr__nfet_01v8 36.955 $yn $mirror 90
+    device xecmirror sky130_fd_pr__nfet_01v8 40.645 $yn $mirror 90
+    hwire m1 37.615 39.985 $yn 0.2
+    rect m1 37.3 [expr {$yn - 1.26}] 37.845 [expr {$yn - 0.9}]
+    foreach x {36.955 40.645} {
+        via m1 $x [expr {$yn + 1.145}]
+        vwire m2 $x [expr {$yn + 1.145}] [expr {$y0 + 15.5}] 0.26
+    }
+
+    # SWITCHES
+    # RDB inverter NMOS, clamp off by RDB and by PD, each with its gate line one um to the side.
+    set small {w 0.42 l 0.15 nf 1 m 1 guard 0}
+    set pad [pad_y n 0.42]
+    device xrdbn sky130_fd_pr__nfet_01v8 44.1 $yn $small
+    device xecoff sky130_fd_pr__nfet_01v8 47.0 $yn $small
+    device xecoffpd sky130_fd_pr__nfet_01v8 49.4 $yn $small
+    foreach sign {-1 1} {
+        set y [expr {$yn + $sign * $pad}]
+        rect m1 43.955 [expr {$y - 0.115}] 45.215 [expr {$y + 0.115}]
+        rect m1 45.885 [expr {$y - 0.115}] 47.145 [expr {$y + 0.115}]
+        rect m1 48.285 [expr {$y - 0.115}] 49.545 [expr {$y + 0.115}]
+    }
+    hwire m1 43.215 43.995 $yn 0.2
+    vwire m1 46.0 $rdb_y [expr {$yn + $pad}] 0.23
+    vwire m1 48.4 $rdb_y [expr {$yn + $pad}] 0.23
+    via m1 43.1 $rdb_y
+    via m1 46.0 $rdb_y
+    hwire m2 43.1 46.0 $rdb_y
+    stack m1 m3 48.4 $rdb_y
+    vwire m3 48.4 $y0 $rdb_y
+    foreach x {44.32 47.22 49.62} {
+        via m1 $x $yn
+        vwire m2 $x $yn [expr {$y0 + 15.5}] 0.26
+    }
+    foreach x {46.78 49.18} {
+        via m1 $x $yn
+        vwire m2 $x $ye $yn 0.26
+    }
+    hwire m2 40.645 55.025 $ye
+    via m1 55.025 $ye
+    ptap_row 36.4 50.6 [expr {$y0 + 14.5}]
+    via li 38.8 [expr {$y0 + 14.5}]
+    vwire m1 38.8 [expr {$y0 + 14.5}] [expr {$y0 + 15.5}] 0.29
+    via m1 38.8 [expr {$y0 + 15.5}]
+
+    # COMPENSATION
+    set xm 59.2
+    set ym [expr {$y0 + 8.8}]
+    device xeccomp sky130_fd_pr__cap_mim_m3_1 $xm $ym {w 12 l 12}
+    vwire m4 55.025 [expr {$ym + 5.5}] [expr {$y0 + 16.45}] 0.5
+    stack m1 m4 55.025 [expr {$y0 + 16.45}]
+    rect m4 [expr {$xm + 6.43}] [expr {$ym - 1.0}] [lindex $::vss_x 1] [expr {$ym + 1.0}]
+    for {set x [expr {[lindex $::vss_x 0] + 0.4}]} {$x < [lindex $::vss_x 1] - 0.3} {set x [expr {$x + 0.6}]} {
+        foreach dy {-0.5 0.0 0.5} {square via3 $x [expr {$ym + $dy}] 0.16}
+    }
+
+    # SINK AND CLAMP FOLLOWER
+    # Both on their side along the COLUMN line: the follower's source and the sink's drain are its
+    # bottom and top strips, and the follower's drain meets the VDD rail above.
+    set yk [expr {$yc - 1.145}]
+    device xsink sky130_fd_pr__nfet_01v8 61.5 $yk {w 8 l 2 nf 1 m 1 guard 0} 90
+    set yf [expr {$yc + 0.395}]
+    device xecpullup sky130_fd_pr__nfet_01v8_lvt 55.8 $yf {w 1 l 0.5 nf 1 m 1 guard 0} 90
+    vwire m1 55.025 $ye $yf 0.23
+    foreach x {55.8 58.5 61.5 64.5} {via m1 $x $yc}
+    via m1 55.8 [expr {$yc + 0.79}]
+    foreach x {60.0 63.0} {
+        via m1 $x [expr {$yk - 1.145}]
+        vwire m2 $x [expr {$y0 + 15.5}] [expr {$yk - 1.145}] 0.26
+    }
+    ptap_row 56.8 66.0 [expr {$y0 + 16.7}]
+    foreach x {58.5 61.5 64.5} {
+        via li $x [expr {$y0 + 16.7}]
+        vwire m1 $x [expr {$y0 + 16.7}] [expr {$yk - 1.145}] 0.29
+    }
+    via m1 65.775 $yk
+    hwire m2 65.775 $::nload_x $yk
+
+    # LINES
+    hwire m2 36.0 64.6 $yc
+    hwire m2 36.4 $::eclipse_x $eclipse_y
+    via m2 $::eclipse_x $eclipse_y
+    vwire m3 $::eclipse_x $y0 $eclipse_y
+    lappend ::channel(ECLIPSE) $eclipse_y
+    via m2 $::nload_x $yk
+    vwire m3 $::nload_x $y0 $yk
+    lappend ::channel(NLOAD) $yk
+    rail VDD 36.0 [expr {$y0 + 0.5}] [expr {$y0 + 1.5}]
+    rail VSS 36.0 [expr {$y0 + 15.0}] [expr {$y0 + 16.0}]
+    rail VDD 55.5 [expr {$y0 + 20.85}] [expr {$y0 + 21.65}]
+
+    net_label COLUMN m2 36.5 [expr {$yc - 0.15}] 37.5 [expr {$yc + 0.15}]
+    net_label ECOUT m1 54.91 [expr {$ye + 1.0}] 55.14 [expr {$ye + 2.0}]
+    net_label PBIAS m3 46.35 $y0 46.65 [expr {$y0 + 1.0}]
+    net_label RD m3 44.95 $y0 45.25 [expr {$y0 + 1.0}]
+    net_label PD m3 48.25 $y0 48.55 [expr {$y0 + 1.0}]
+    net_label ECLIPSE m3 [expr {$::eclipse_x - 0.15}] $y0 [expr {$::eclipse_x + 0.15}] [expr {$y0 + 1.0}]
+    net_label NLOAD m3 [expr {$::nload_x - 0.15}] $y0 [expr {$::nload_x + 0.15}] [expr {$y0 + 1.0}]
+}
+
 # TOP CELL
 # The floor plan from the bottom: region, base and height in um. Regions not drawn yet keep their place.
 set floor {
     trimdac 0.0 440.0
     busdrv 440.0 130.0
+    bias 440.0 130.0
     azstage 570.0 70.0
     pbuf 640.0 20.0
+    colload 640.0 22.0
 }
-set drawn {trimdac busdrv pbuf}
+set drawn {trimdac busdrv bias pbuf colload}
 set core_ports {VDD VSS IBIAS PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
 set block_ports {
     trimdac {VDD VSS PD T0 T1 T2 T3 T4 T5 VCLAMP}
     busdrv {VDD VSS NBIAS RD PD COL COUT BUS}
+    bias {VDD VSS IBIAS PD NBIAS PBIAS NLOAD ECLIPSE}
     pbuf {VDD VSS PBIAS COLUMN VS}
+    colload {COLUMN NLOAD VSS VDD PBIAS ECLIPSE RD PD}
 }
 
 # TULCA_REGION=NAME draws one region alone as the cell of its block, with that block's ports, so that
@@ -571,19 +864,32 @@ load $top -force
 set height 0.0
 foreach {region base size} $floor {
     if {$region in $drawn} {$region $base}
-    set height [expr {$base + $size}]
+    set height [expr {max($height, $base + $size)}]
 }
 straps 0.0 $height
 net_label VSS m3 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] 2.0
 net_label VDD m3 [lindex $vdd_x 0] 0.0 [lindex $vdd_x 1] 2.0
 
-# PD FROM THE HEADER UP TO THE STEERING LOGIC
+# JOINS BETWEEN REGIONS
 if {$top eq "tulca_core"} {
+    # PD from the header up to the steering logic
     set pd_header [expr {432.5 + [pad_y p 5]}]
     set pd_track [expr {440.0 + 5.5 + 0.9 * 6}]
     stack m1 m3 36.2 $pd_header
     vwire m3 36.2 $pd_header $pd_track
     hwire m3 18.8 36.45 $pd_track
+
+    # ECLIPSE and NLOAD up the channel from the bias block to the column load
+    foreach {net x} [list ECLIPSE $eclipse_x NLOAD $nload_x] {
+        vwire m3 $x [tcl::mathfunc::min {*}$channel($net)] [tcl::mathfunc::max {*}$channel($net)]
+    }
+
+    # COLUMN from the pbuf follower's gate up to the line along the top
+    set column_pad [expr {640.0 + 8.0 + [pad_y p 8]}]
+    set column_line [expr {640.0 + 20.2}]
+    vwire m1 32.0 $column_pad $column_line 0.23
+    via m1 32.0 $column_line
+    hwire m2 32.0 36.0 $column_line
 }
 
 select top cell
