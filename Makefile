@@ -7,7 +7,7 @@ TOOLS := python3 iverilog yosys
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line signoff check datasheet clean
+.PHONY: test tools rtl unit line signoff check datasheet alpha clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -51,6 +51,12 @@ signoff:
 # from the run folders of the last signoff run
 datasheet:
 	python3 scripts/plot_datasheet.py build/signoff/tulca
+
+# ALPHA AND FPN BUDGET
+# One dark line for each device of the channel, at tt and ss_cold: about 6 minutes on two cores.
+alpha:
+	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --out build/alpha
+	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
 
 check:
 	$(MAKE) --no-print-directory test

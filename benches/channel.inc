@@ -17,13 +17,19 @@ cibias IBIAS 0 0.2p
 vpd_drive pd_drive 0 PWL(0 {pdlevel*vdd} {tpd} {pdlevel*vdd} {tpd+2n} 0)
 rpd pd_drive PD 1k
 
-* trim code 32
-vt5_drive t5_drive 0 {vdd}
-rt0 0 T0 1k
-rt1 0 T1 1k
-rt2 0 T2 1k
-rt3 0 T3 1k
-rt4 0 T4 1k
+* trim code, 32 unless a bench sets it
+.param code=32
+vt0_drive t0_drive 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1_drive t1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2_drive t2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3_drive t3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4_drive t4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt5_drive t5_drive 0 {vdd*(floor(code/32)-2*floor(code/64))}
+rt0 t0_drive T0 1k
+rt1 t1_drive T1 1k
+rt2 t2_drive T2 1k
+rt3 t3_drive T3 1k
+rt4 t4_drive T4 1k
 rt5 t5_drive T5 1k
 
 xchannel VDD 0 IBIAS PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus PIX tulca_channel

@@ -3,8 +3,8 @@
 * NMOS REFERENCE
 * IBIAS diode, one NMOS unit (4/16, 64 um2, gm/I near 8 per volt): 0.34 % ratio spread per unit
 xref IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 kOhm gate filter against the 5 pF of the NBIAS line
-xfilter IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=1 l=30
+* 10 kOhm gate filter against the 5 pF of the NBIAS line, at a drawn width
+xfilter IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=20.4
 
 * PMOS REFERENCE BRANCH
 * one NMOS unit mirrors IBIAS into the PMOS diode
