@@ -9,7 +9,7 @@ REGIONS := trimdac busdrv pbuf colload
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout signoff check datasheet crossings clean
+.PHONY: test tools rtl unit line layout signoff check datasheet crossings alpha clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -74,6 +74,12 @@ datasheet:
 # Each block's shortest bench at the crossings of the ranges, outside CI. Writes doc/crossings.md.
 crossings:
 	python3 scripts/crossings.py
+
+# ALPHA AND FPN BUDGET
+# One dark line for each device of the channel, at tt and ss_cold: about 6 minutes on two cores.
+alpha:
+	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --out build/alpha
+	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
 
 check:
 	$(MAKE) --no-print-directory test
