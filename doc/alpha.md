@@ -6,79 +6,77 @@ Each MOS threshold in the channel is raised by 10 mV on a copy of the schematic 
 
 | Corner | Alpha | Budget, root sum of squares (mV rms) |
 |---|---|---|
-| tt | 0.174 | 0.290 |
+| tt | 0.174 | 0.284 |
 | ss_cold | 0.176 | 0.278 |
 
 By block, sigma at the bus in uV rms and share of the variance:
 
 | Block | tt | ss_cold |
 |---|---|---|
-| tulca_azstage | 132 (21 %) | 134 (23 %) |
-| tulca_bias | 135 (22 %) | 135 (24 %) |
+| tulca_azstage | 134 (22 %) | 134 (23 %) |
+| tulca_bias | 133 (22 %) | 135 (24 %) |
 | tulca_busdrv | 41 (2 %) | 42 (2 %) |
-| tulca_colload | 16 (0 %) | 15 (0 %) |
-| tulca_pbuf | 3 (0 %) | 2 (0 %) |
-| tulca_pixel | 53 (3 %) | 4 (0 %) |
-| tulca_trimdac | 208 (52 %) | 198 (51 %) |
+| tulca_colload | 17 (0 %) | 15 (0 %) |
+| tulca_pbuf | 3 (0 %) | 1 (0 %) |
+| tulca_pixel | 6 (0 %) | 2 (0 %) |
+| tulca_trimdac | 208 (54 %) | 198 (51 %) |
 
 ## tt
 
 | Device | Model | W/L (um) | Sigma | Bus step (mV) | Sigma at the bus (uV) | Share |
 |---|---|---|---|---|---|---|
-| tulca_bias.xmirror | nfet_01v8 | 4/16 | 0.42 mV | -1.9219 per 10 mV | 80.6 | 7.8 % |
-| tulca_azstage.xsource | pfet_01v8 | 48/4 | 0.42 mV | -1.7403 per 10 mV | 73.5 | 6.5 % |
-| tulca_bias.xref | nfet_01v8 | 4/16 | 0.42 mV | -1.4853 per 10 mV | 62.3 | 4.6 % |
-| tulca_azstage.xsourcedeg1 | res_high_po | 0.35/100 | 356 ohm | -0.1656 per 1 % | 59.0 | 4.2 % |
-| tulca_azstage.xsourcedeg2 | res_high_po | 0.35/100 | 356 ohm | -0.1656 per 1 % | 59.0 | 4.2 % |
-| tulca_azstage.xsourcedeg3 | res_high_po | 0.35/100 | 356 ohm | -0.1656 per 1 % | 59.0 | 4.2 % |
-| tulca_bias.xdiode1 | pfet_01v8 | 6/15 | 0.62 mV | +0.8877 per 10 mV | 54.8 | 3.6 % |
-| tulca_bias.xdiode2 | pfet_01v8 | 6/15 | 0.62 mV | +0.8877 per 10 mV | 54.8 | 3.6 % |
-| tulca_trimdac.xtop0 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_trimdac.xtop1 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_trimdac.xtop2 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_trimdac.xtop3 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_trimdac.xtop4 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_trimdac.xtop5 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_trimdac.xtop6 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_trimdac.xtop7 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.2 % |
-| tulca_pixel.xreset | nfet_01v8_lvt | 0.5/0.5 | 10.91 mV | +0.0448 per 10 mV | 48.9 | 2.9 % |
-| tulca_trimdac.xbottom0 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5983 per 1 % | 48.5 | 2.8 % |
-| tulca_trimdac.xbottom1 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5983 per 1 % | 48.5 | 2.8 % |
-| tulca_trimdac.xbottom2 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5983 per 1 % | 48.5 | 2.8 % |
-| tulca_trimdac.xbottom3 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5983 per 1 % | 48.5 | 2.8 % |
-| tulca_trimdac.xbottom4 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5983 per 1 % | 48.5 | 2.8 % |
-| tulca_bias.xloaddiode | nfet_01v8 | 2/2 | 1.68 mV | +0.2514 per 10 mV | 42.2 | 2.1 % |
+| tulca_bias.xmirror | nfet_01v8 | 4/16 | 0.42 mV | -1.9259 per 10 mV | 80.8 | 8.1 % |
+| tulca_azstage.xsource | pfet_01v8 | 48/4 | 0.42 mV | -1.7394 per 10 mV | 73.5 | 6.7 % |
+| tulca_bias.xref | nfet_01v8 | 4/16 | 0.42 mV | -1.4837 per 10 mV | 62.2 | 4.8 % |
+| tulca_azstage.xsourcedeg1 | res_high_po | 0.35/100 | 356 ohm | -0.1656 per 1 % | 59.0 | 4.3 % |
+| tulca_azstage.xsourcedeg2 | res_high_po | 0.35/100 | 356 ohm | -0.1656 per 1 % | 59.0 | 4.3 % |
+| tulca_azstage.xsourcedeg3 | res_high_po | 0.35/100 | 356 ohm | -0.1656 per 1 % | 59.0 | 4.3 % |
+| tulca_bias.xdiode1 | pfet_01v8 | 6/15 | 0.62 mV | +0.8892 per 10 mV | 54.9 | 3.7 % |
+| tulca_bias.xdiode2 | pfet_01v8 | 6/15 | 0.62 mV | +0.8892 per 10 mV | 54.9 | 3.7 % |
+| tulca_trimdac.xtop0 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xtop1 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xtop2 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xtop3 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xtop4 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xtop5 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xtop6 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xtop7 | res_high_po | 2.85/101.01 | 14.7 ohm | -0.4088 per 1 % | 51.9 | 3.3 % |
+| tulca_trimdac.xbottom0 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5984 per 1 % | 48.5 | 2.9 % |
+| tulca_trimdac.xbottom1 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5984 per 1 % | 48.5 | 2.9 % |
+| tulca_trimdac.xbottom2 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5984 per 1 % | 48.5 | 2.9 % |
+| tulca_trimdac.xbottom3 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5984 per 1 % | 48.5 | 2.9 % |
+| tulca_trimdac.xbottom4 | res_high_po | 5.73/122.11 | 5.62 ohm | +0.5984 per 1 % | 48.5 | 2.9 % |
+| tulca_bias.xloaddiode | nfet_01v8 | 2/2 | 1.68 mV | +0.1954 per 10 mV | 32.8 | 1.3 % |
+| tulca_azstage.xm | nfet_01v8_lvt | 20/0.5 | 1.73 mV | -0.1838 per 10 mV | 31.7 | 1.2 % |
 | tulca_azstage.xs2 | nfet_01v8 | 1/0.15 | 8.67 mV | +0.0310 per 10 mV | 26.9 | 0.9 % |
-| tulca_azstage.xm | nfet_01v8_lvt | 20/0.5 | 1.73 mV | -0.1295 per 10 mV | 22.3 | 0.6 % |
-| tulca_pixel.xfollow | nfet_01v8_lvt | 4/0.5 | 3.86 mV | +0.0548 per 10 mV | 21.1 | 0.5 % |
-| 248 others | | | | | 111.6 | 14.8 % |
+| 271 others | | | | | 111.9 | 15.5 % |
 
 ## ss_cold
 
 | Device | Model | W/L (um) | Sigma | Bus step (mV) | Sigma at the bus (uV) | Share |
 |---|---|---|---|---|---|---|
-| tulca_bias.xmirror | nfet_01v8 | 4/16 | 0.42 mV | -2.0020 per 10 mV | 84.0 | 9.1 % |
-| tulca_azstage.xsource | pfet_01v8 | 48/4 | 0.42 mV | -1.7647 per 10 mV | 74.6 | 7.2 % |
-| tulca_bias.xref | nfet_01v8 | 4/16 | 0.42 mV | -1.5006 per 10 mV | 63.0 | 5.1 % |
-| tulca_bias.xdiode1 | pfet_01v8 | 6/15 | 0.62 mV | +0.8982 per 10 mV | 55.4 | 4.0 % |
-| tulca_bias.xdiode2 | pfet_01v8 | 6/15 | 0.62 mV | +0.8982 per 10 mV | 55.4 | 4.0 % |
-| tulca_azstage.xsourcedeg1 | res_high_po | 0.35/100 | 392 ohm | -0.1513 per 1 % | 53.9 | 3.8 % |
-| tulca_azstage.xsourcedeg2 | res_high_po | 0.35/100 | 392 ohm | -0.1513 per 1 % | 53.9 | 3.8 % |
-| tulca_azstage.xsourcedeg3 | res_high_po | 0.35/100 | 392 ohm | -0.1513 per 1 % | 53.9 | 3.8 % |
-| tulca_azstage.xs2 | nfet_01v8 | 1/0.15 | 8.67 mV | +0.0599 per 10 mV | 51.9 | 3.5 % |
-| tulca_trimdac.xtop0 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xtop1 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xtop2 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xtop3 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xtop4 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xtop5 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xtop6 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xtop7 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3884 per 1 % | 49.3 | 3.1 % |
-| tulca_trimdac.xbottom0 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5682 per 1 % | 46.0 | 2.7 % |
-| tulca_trimdac.xbottom1 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5682 per 1 % | 46.0 | 2.7 % |
-| tulca_trimdac.xbottom2 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5682 per 1 % | 46.0 | 2.7 % |
-| tulca_trimdac.xbottom3 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5682 per 1 % | 46.0 | 2.7 % |
-| tulca_trimdac.xbottom4 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5682 per 1 % | 46.0 | 2.7 % |
-| tulca_bias.xloaddiode | nfet_01v8 | 2/2 | 1.68 mV | +0.1851 per 10 mV | 31.1 | 1.2 % |
-| tulca_azstage.xm | nfet_01v8_lvt | 20/0.5 | 1.73 mV | -0.1668 per 10 mV | 28.8 | 1.1 % |
-| 250 others | | | | | 107.3 | 14.9 % |
+| tulca_bias.xmirror | nfet_01v8 | 4/16 | 0.42 mV | -1.9940 per 10 mV | 83.6 | 9.1 % |
+| tulca_azstage.xsource | pfet_01v8 | 48/4 | 0.42 mV | -1.7598 per 10 mV | 74.4 | 7.2 % |
+| tulca_bias.xref | nfet_01v8 | 4/16 | 0.42 mV | -1.5082 per 10 mV | 63.3 | 5.2 % |
+| tulca_bias.xdiode1 | pfet_01v8 | 6/15 | 0.62 mV | +0.8934 per 10 mV | 55.1 | 3.9 % |
+| tulca_bias.xdiode2 | pfet_01v8 | 6/15 | 0.62 mV | +0.8934 per 10 mV | 55.1 | 3.9 % |
+| tulca_azstage.xsourcedeg1 | res_high_po | 0.35/100 | 392 ohm | -0.1512 per 1 % | 53.9 | 3.8 % |
+| tulca_azstage.xsourcedeg2 | res_high_po | 0.35/100 | 392 ohm | -0.1512 per 1 % | 53.9 | 3.8 % |
+| tulca_azstage.xsourcedeg3 | res_high_po | 0.35/100 | 392 ohm | -0.1512 per 1 % | 53.9 | 3.8 % |
+| tulca_azstage.xs2 | nfet_01v8 | 1/0.15 | 8.67 mV | +0.0598 per 10 mV | 51.8 | 3.5 % |
+| tulca_trimdac.xtop0 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xtop1 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xtop2 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xtop3 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xtop4 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xtop5 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xtop6 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xtop7 | res_high_po | 2.85/101.01 | 16.6 ohm | -0.3879 per 1 % | 49.2 | 3.1 % |
+| tulca_trimdac.xbottom0 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5676 per 1 % | 45.9 | 2.7 % |
+| tulca_trimdac.xbottom1 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5676 per 1 % | 45.9 | 2.7 % |
+| tulca_trimdac.xbottom2 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5676 per 1 % | 45.9 | 2.7 % |
+| tulca_trimdac.xbottom3 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5676 per 1 % | 45.9 | 2.7 % |
+| tulca_trimdac.xbottom4 | res_high_po | 5.73/122.11 | 6.38 ohm | +0.5676 per 1 % | 45.9 | 2.7 % |
+| tulca_bias.xloaddiode | nfet_01v8 | 2/2 | 1.68 mV | +0.1807 per 10 mV | 30.3 | 1.2 % |
+| tulca_azstage.xm | nfet_01v8_lvt | 20/0.5 | 1.73 mV | -0.1670 per 10 mV | 28.8 | 1.1 % |
+| 271 others | | | | | 107.1 | 14.9 % |
