@@ -75,7 +75,7 @@ First reading
    * - m4
      - An NMOS in S1 does not conduct at 1.1 to 1.3 V.
      - minor
-     - S1 is a PMOS.
+     - S1 was made a PMOS. Superseded by L1 and P1, which found that G reaches 0.83 V, where the PMOS alone does not conduct.
      - function_tt and function
 
 Second reading
@@ -95,8 +95,8 @@ A second reading of the plan added three cases. Their severities were assigned w
    * - a
      - FPN and settling could pass on the schematic blocks that the benches simulate, although both must hold on the extracted circuit.
      - moderate
-     - The drawn blocks become one core subcircuit. A configuration of kind analog runs fpn and settling on its extracted netlist.
-     - Open, because the layout is not built yet
+     - The drawn blocks become one core subcircuit, tulca_core, drawn by layout/tulca_core.tcl. The channel's benches simulate its extraction, and signoff/tulca_core.toml holds its DRC and LVS.
+     - fpn and settling on the extracted core, and the checks of signoff/tulca_core.toml
    * - b
      - Switching the bus sink with RD disturbs NBIAS, so the dark level would depend on when the column is read.
      - serious
@@ -107,3 +107,113 @@ A second reading of the plan added three cases. Their severities were assigned w
      - serious
      - The column load gets its own gate line from a small low-overdrive diode fed by the PMOS reference. Its current spread cancels in the double sampling.
      - linear_range at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by simulation on the schematic netlists, at the four locked corners and at crossings of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At sf, 1.7 V, -20 C the PMOS S1 has -0.12 V of overdrive when G settles. G never settles in the 2 us sample, the CDS gain falls to 0.495 and six dark lines spread by 13 mV. At ss_cold the codes below about 17 leave M in triode.
+     - serious
+     - A fifth locked corner, sf_cold. S1 is a complementary pair, pfet_01v8 on AZB and nfet_01v8_lvt on AZ, each with a half-width dummy on G driven by the opposite clock.
+     - function, fpn, dark_trim and wakeup at sf_cold; the project rows az_settled (D against G at codes 0, 32 and 63) and code_range (bus step from code 0 to 63) at every corner; late_read at ff_hot
+   * - L2
+     - Alpha is 0.48 at tt and 0.53 at ss_cold, and I with its current chain makes 95 % of the FPN variance, because M runs in weak inversion and I's current meets the DAC's resistance through S2.
+     - serious
+     - Source I is a wide PMOS in weak inversion with 300 kOhm of res_high_po in its source, so its gm/I is 2.5 to 3.2 per volt, and it runs at 0.63 to 0.96 uA. The diodes and the mirror keep their sizes, because their errors reach I scaled by I's low gm/I.
+     - fpn and fpn_stretch at five corners; the alpha and budget table of `make alpha`
+   * - L3
+     - With the photocurrent on through the whole line, 150 nA to 10 uA read 5 to 6 mV below dark, because the pixel discharges again before the second sample.
+     - serious
+     - An anti-eclipse clamp in tulca_colload holds the column line during RD at ECLIPSE, about 0.1 V below dark, from a dark replica in tulca_bias. An amplifier drives its follower, so the follower is off at every valid reset level.
+     - the project rows eclipse and eclipse_stability at every corner
+   * - L4
+     - A trim holds only at the supply and temperature of the trim (a tt die trimmed at 1.8 V and 27 C reads -30 mV at 1.7 V), and supply noise at the end of auto-zero becomes row noise.
+     - moderate
+     - No circuit change. The specification holds the dark level at each corner after a trim at that corner. The datasheet is to give the coefficients and the conditions of the trim.
+     - dark_trim at every corner
+   * - L5
+     - The wake-up figure was 0 us, because the 2 us first sample hides the recovery of the bias and the DAC.
+     - moderate
+     - The wake-up bench sweeps the length of a first sample started at PD release and reports the time to the end of the shortest one that reads within 1 mV. It also prints the recovery of VCLAMP, PBIAS and NBIAS.
+     - wakeup at ss_cold
+   * - L6
+     - The read-noise estimate leaves out M, the bus sink and S4 in the read sample (about 128 uV at the pixel node).
+     - moderate
+     - Open. The noise bench does not include them yet.
+     - read_noise, once the terms are added
+   * - L7
+     - A 20 ns maximum step puts about -1.6 mV of numerical error on a bus read after a 0.34 V step.
+     - moderate
+     - Every bench that reads the bus after a step has a maximum step of 1 ns through the column read, and the cds bench also after RD rises.
+     - dark_history, re-measured at every corner
+   * - l1
+     - At fs, 1.7 V, -20 C the linear range is 361 mV, set by the column load leaving saturation.
+     - minor
+     - None needed. The crossings run records it.
+     - doc/crossings.md
+   * - l2
+     - At ss, 1.9 V, -20 C with passives low the trim picks code 17, so a claim of 22 codes from either end does not hold.
+     - minor
+     - The datasheet claims only the codes that the runs show.
+     - trim bench, which prints the code
+   * - l3
+     - With IBIAS 20 % low, settling at ss_hot is 91 ns against 100.
+     - minor
+     - None. The datasheet gives the tolerance of IBIAS.
+     - settling
+   * - l4
+     - Power down keeps the 2 uA of IBIAS flowing.
+     - minor
+     - None. The datasheet says so.
+     - power bench, which prints the power-down current
+
+Review of the revised plan
+--------------------------
+
+The plan as revised after the first-cut review was read by hand, against the specification and the first cut's simulated levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - S1 must conduct for G from about 0.83 V (sf_cold, code 0) to 1.24 V (ss_cold, code 63). A PMOS in its own well on D still lacks 0.09 V of overdrive at sf_cold, and a low-threshold PMOS would leak nanoamps onto G at ff_hot.
+     - serious
+     - The complementary pair of L1. Both halves are hard off in the read.
+     - az_settled and code_range at every corner, late_read at ff_hot
+   * - P2
+     - The flat extraction keeps net names but not the hierarchy or the device names, so the clamp current read by the instance name of S2, the loop probe that found M by its instance, and a fault planted in a block's schematic all stop working on the extracted core.
+     - serious
+     - The clamp current is the shift of VCLAMP during auto-zero over the DAC's output resistance, which the cds bench measures with 1 uA driven into VCLAMP. The loop benches find their device by the nets on its drain and source. Inner nets are nets of the core, labelled in the layout. The planted circuit fault patches the layout script as well.
+     - clamp_current, az_stability, eclipse_stability and the fault check, on the extracted core
+   * - P3
+     - Lowering alpha alone does not reach the stretch row, because the chain errors of I and of the sink pass through n kT/q + I x R_clamp and 1/gm of M unreduced.
+     - moderate
+     - The degenerated source I of L2 at lower current. The budget from `make alpha` puts the DAC's end resistors at about half of the variance now.
+     - fpn_stretch at five corners
+   * - P4
+     - The anti-eclipse clamp cannot give full scale, because it must sit below the dark column level, so a lamp reads as a grey core.
+     - moderate
+     - The claim is limited to reading at or above the top of the specified linear range (300 mV of swing), over 0.1 to 10 uA.
+     - eclipse at every corner
+   * - P5
+     - The plan still described the bus sink as cut by a series switch, which would kick about 1 pC onto NBIAS at each RD edge.
+     - moderate
+     - The plan now says that RD steers the sink between COUT and VDD, as built.
+     - late_read
