@@ -9,7 +9,7 @@ REGIONS := trimdac busdrv pbuf colload
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout signoff check datasheet crossings alpha clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet crossings alpha clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -49,6 +49,12 @@ layout:
 		test -s build/layout/tulca_$$region.gds || { tail build/layout/tulca_$$region.log >&2; exit 1; }; \
 	done
 	@grep -h "um2" build/layout/*.log
+
+# LAYOUT PICTURE
+# doc/layout.png from the GDS that make layout writes, with the klayout module of PYTHON_EXE
+layout-plot:
+	@test -n "$${PYTHON_EXE:-}" || { echo "make: PYTHON_EXE is not set" >&2; exit 1; }
+	$$PYTHON_EXE scripts/plot_layout.py build/layout/tulca_core.gds doc/layout.png
 
 # ONE DARK AND ONE LIT LINE
 line:
