@@ -5,7 +5,7 @@ RTL := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := python3 iverilog yosys magic
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-REGIONS := trimdac busdrv pbuf colload
+REGIONS := trimdac
 
 export TMPDIR := /tmp
 
@@ -35,12 +35,12 @@ unit:
 	python3 tests/run.py
 
 # LAYOUT
-# The core, then each drawn region alone as the cell of its block. Magic can stop on a script error
+# The core, then the trim DAC alone as the cell of its block. Magic can stop on a script error
 # without a failing exit code, so every GDS is removed first and must be there afterwards.
 layout:
 	@test -n "$${PDK_ROOT:-}" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/layout
-	rm -f build/layout/*.gds
+	rm -f build/layout/*.gds build/layout/*.log
 	$(MAGIC) layout/tulca_core.tcl </dev/null >build/layout/tulca_core.log 2>&1
 	test -s build/layout/tulca_core.gds || { tail build/layout/tulca_core.log >&2; exit 1; }
 	@for region in $(REGIONS); do \

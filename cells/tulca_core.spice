@@ -10,25 +10,15 @@
 * COLUMN LOAD AND FRONT BUFFER
 xload COLUMN NLOAD VSS VDD PBIAS ECLIPSE RD PD tulca_colload
 xpbuf VDD VSS PBIAS COLUMN VS tulca_pbuf
-* wire estimate
-cvs VS VSS 20f
 
 * AUTO-ZEROED M STAGE
 xazstage VDD VSS PBIAS VS VCLAMP AZ CLP RD COUT G D tulca_azstage
 xtrimdac VDD VSS PD T0 T1 T2 T3 T4 T5 VCLAMP tulca_trimdac
-* wire estimates
-cvclamp VCLAMP VSS 20f
-ccout COUT VSS 20f
 
 * BUS DRIVER
 xbusdrv VDD VSS NBIAS RD PD COL COUT BUS tulca_busdrv
 
 * BIAS
 xbias VDD VSS IBIAS PD NBIAS PBIAS NLOAD ECLIPSE tulca_bias
-* bias lines across the core (wire estimate)
-cnbias NBIAS VSS 30f
-cpbias PBIAS VSS 30f
-cnload NLOAD VSS 20f
-ceclipse ECLIPSE VSS 20f
 
 .ends tulca_core

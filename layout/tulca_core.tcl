@@ -40,16 +40,19 @@ proc stack {from to x y} {
 }
 
 # DEVICES
-# Each parameter set is generated once, then every instance is placed by its origin.
+# Each parameter set is generated once, then every instance is placed by its origin. The first
+# instance is generated under a name of its own and deleted, because deleting by the device's name
+# would remove an earlier instance of that name.
 array set generated {}
 
 proc device {name generator x y parameters {orient 0}} {
     set key "$generator $parameters"
     if {![info exists ::generated($key)]} {
+        set scratch generated[array size ::generated]
         box 0 0 0 0
-        magic::gencell sky130::$generator $name {*}[dict merge [sky130::${generator}_defaults] $parameters]
-        set ::generated($key) [instance list celldef $name]
-        select cell $name
+        magic::gencell sky130::$generator $scratch {*}[dict merge [sky130::${generator}_defaults] $parameters]
+        set ::generated($key) [instance list celldef $scratch]
+        select cell $scratch
         delete
     }
     getcell $::generated($key) $orient child 0 0 parent [um $x] [um $y]
@@ -101,6 +104,7 @@ set vdd_x {72.5 75.0}
 set channel_x {66.5 68.8}
 set eclipse_x 66.85
 set nload_x 67.75
+set vclamp_x 68.5
 
 proc straps {y1 y2} {
     rect m3 [lindex $::vss_x 0] $y1 [lindex $::vss_x 1] $y2
@@ -156,7 +160,7 @@ proc pieces {cell prefix count} {
     set handle [open cells/$cell.spice]
     set text [read $handle]
     close $handle
-    set found [regexp -all -line -inline [format {^x%s\d+ .* w=(\S+) l=(\S+)$} $prefix] $text]
+    set found [regexp -all -line -inline [format {^x%s\d* .* w=(\S+) l=(\S+)$} $prefix] $text]
     if {[llength $found] != 3 * $count} {
         error "cells/$cell.spice has [expr {[llength $found] / 3}] pieces x$prefix, the layout draws $count"
     }
@@ -330,7 +334,8 @@ proc trimdac {y0} {
 # GATE ROW
 # Minimum logic in columns: NMOS row, met3 tracks between the rows, PMOS row. Each column has its
 # gate line on met1 at x - 1, its left strips on met2 down to VSS or up to VDD, and its right strips
-# on met2 stubs to the tracks. A column is {x gate n_left n_right p_left p_right}.
+# on met2 stubs to the tracks. A column is {x gate n_left n_right p_left p_right ?n_width?}, where a
+# left net of "-" leaves that device out.
 proc gate_row {y0 columns tracks {names {}}} {
     set yn [expr {$y0 + 4.0}]
     set yp [expr {$y0 + 12.6}]
@@ -349,25 +354,38 @@ proc gate_row {y0 columns tracks {names {}}} {
     set spans {}
     set index 0
     foreach column $columns {
-        lassign $column x gate n_left n_right p_left p_right
+        lassign $column x gate n_left n_right p_left p_right n_width
+        if {$n_width eq ""} {set n_width 0.42}
         set name [expr {$index < [llength $names] ? [lindex $names $index] : "g$index"}]
-        device ${name}n sky130_fd_pr__nfet_01v8 $x $yn {w 0.42 l 0.15 nf 1 m 1 guard 0}
-        device ${name}p sky130_fd_pr__pfet_01v8 $x $yp {w 0.84 l 0.15 nf 1 m 1 guard 0}
         incr index
+        set parts {}
+        if {$n_left ne "-"} {
+            device ${name}n sky130_fd_pr__nfet_01v8 $x $yn [list w $n_width l 0.15 nf 1 m 1 guard 0]
+            lappend parts $yn n $n_width
+        }
+        if {$p_left ne "-"} {
+            device ${name}p sky130_fd_pr__pfet_01v8 $x $yp {w 0.84 l 0.15 nf 1 m 1 guard 0}
+            lappend parts $yp p 0.84
+        }
 
         # gate line
-        vwire m1 [expr {$x - 1.0}] [expr {$yn - 0.6}] [expr {$yp + 0.855}]
-        foreach {y type w} [list $yn n 0.42 $yp p 0.84] {
+        set low [dict get $ys $gate]
+        set high $low
+        foreach {y type w} $parts {
             set offset [pad_y $type $w]
+            set low [expr {min($low, $y - $offset - 0.115)}]
+            set high [expr {max($high, $y + $offset + 0.115)}]
             foreach pad [list [expr {$y + $offset}] [expr {$y - $offset}]] {
                 rect m1 [expr {$x - 1.15}] [expr {$pad - 0.115}] [expr {$x + 0.145}] [expr {$pad + 0.115}]
             }
         }
+        vwire m1 [expr {$x - 1.0}] $low $high
         stack m1 m3 [expr {$x - 1.0}] [dict get $ys $gate]
         dict lappend spans $gate [expr {$x - 1.0}]
 
         # strips
         foreach {strip y net} [list -0.22 $yn $n_left 0.22 $yn $n_right -0.22 $yp $p_left 0.22 $yp $p_right] {
+            if {$net eq "-"} continue
             set xv [expr {$x + $strip}]
             via m1 $xv $y
             switch $net {
@@ -545,10 +563,102 @@ proc pbuf {y0} {
 }
 
 # BIAS
-# Beside the sink column. Only the anti-eclipse level is drawn so far, in the right part of the area
-# at x 47.5 to 66, so that the rest of the block fits at x 31 to 47.
+# The IBIAS diode and the mirror into the PMOS diodes take their slots in the sink column, the gate
+# filter stands left of it, the power-down logic and the column-load gate line sit above the
+# anti-eclipse level. The PMOS diodes are drawn with source I in the azstage region.
 proc bias {y0} {
     bias_eclipse_level $y0
+    bias_reference $y0
+    bias_switches [expr {$y0 + 100.0}]
+}
+
+# NMOS REFERENCE
+# Both units take the slot's gate vias onto the NBIAS line and their source onto the VSS line like
+# the sink units. The IBIAS diode's drain leaves to the left on met2 to the filter. The mirror's
+# drain (CUT) crosses the column on met3, because NBIAS holds met2 at x 20.
+proc bias_reference {y0} {
+    set xc $::sink_x
+    set unit {w 4 l 16 nf 1 m 1 guard 0}
+    set pad [pad_y n 4]
+    foreach role {ibias mirror} name {xref xmirror} {
+        set y [sink_y $y0 [lsearch -exact $::sink_slots $role]]
+        device $name sky130_fd_pr__nfet_01v8 $xc $y $unit
+        rect m1 [expr {$xc + 8.26}] [expr {$y - 0.15}] [expr {$xc + 9.3}] [expr {$y + 0.15}]
+        foreach sign {-1 1} {via m1 $xc [expr {$y + $sign * $pad}]}
+        via m1 [expr {$xc - 8.145}] $y
+        set ::bias_$role $y
+    }
+    set top [sink_y $y0 [lsearch -exact $::sink_slots mirror]]
+    vwire m2 $xc [expr {[sink_y $y0 13] + $pad}] [expr {$top + $pad + 0.16}]
+
+    # FILTER
+    lassign [pieces tulca_bias filter 1] generator piece half head
+    set xf 6.0
+    set yf [expr {$::bias_ibias + ([lindex $head 0] + [lindex $head 1]) / 2}]
+    device xfilter $generator $xf $yf $piece
+    set nbias_y [expr {2 * $yf - $::bias_ibias}]
+    via m1 $xf $::bias_ibias
+    hwire m2 $xf [expr {$xc - 8.145}] $::bias_ibias
+    stack m1 m4 $xf $nbias_y
+    hwire m4 $xf $xc $nbias_y 0.5
+    stack m2 m4 $xc $nbias_y
+    net_label IBIAS m2 6.5 [expr {$::bias_ibias - 0.15}] 7.5 [expr {$::bias_ibias + 0.15}]
+
+    # CUT across the column
+    via m2 [expr {$xc - 8.145}] $top
+    hwire m3 [expr {$xc - 8.145}] 31.5 $top
+    via m2 31.5 $top
+    hwire m2 31.5 47.5 $top
+    via m2 47.5 $top
+    set ::bias_cut_y $top
+}
+
+# POWER DOWN AND COLUMN-LOAD GATE LINE
+# A gate row with the PD inverter, the NLOAD pull-down, the PBIAS pull-up and the cut switch, then
+# the column-load diode and its PMOS beside it, turned to share the row's rails. PBIAS leaves upward
+# on met3 at x 59.5 to the gate line of the PMOS diodes.
+proc bias_switches {y0} {
+    set columns {
+        {50.5 PD VSS PDB VDD PDB}
+        {52.9 PD VSS NLOAD - -}
+        {55.3 PDB - - VDD PBIAS}
+        {57.7 PDB CUT PBIAS - - 1}
+    }
+    set ys [gate_row $y0 $columns {CUT PD PDB NLOAD PBIAS} {xpdb xnloadoff xpbiasoff xcut}]
+    set yn [expr {$y0 + 4.0}]
+    set yp [expr {$y0 + 12.6}]
+
+    # CUT and PD arrive from the left
+    vwire m3 47.5 [expr {[dict get $ys CUT] - 0.15}] $::bias_cut_y
+    hwire m3 47.35 57.73 [dict get $ys CUT]
+    via m2 48.6 [dict get $ys PD]
+    hwire m3 48.6 49.75 [dict get $ys PD]
+
+    # COLUMN-LOAD GATE LINE
+    device xloaddiode sky130_fd_pr__nfet_01v8 63.0 $yn {w 2 l 2 nf 1 m 1 guard 0}
+    device xloadref sky130_fd_pr__pfet_01v8 63.0 $yp {w 2 l 5 nf 1 m 1 guard 0}
+    rect nwell 59.0 [expr {$y0 + 11.3}] 66.0 [expr {$y0 + 14.8}]
+    set pad [pad_y n 2]
+    rect m1 63.9 [expr {$yn + 0.9}] 64.26 [expr {$yn + $pad + 0.115}]
+    via m1 61.855 [expr {$yn - 0.5}]
+    vwire m2 61.855 [expr {$y0 + 1.0}] [expr {$yn - 0.5}] 0.26
+    via m1 64.145 $yn
+    hwire m2 64.145 $::nload_x $yn
+    via m2 $::nload_x $yn
+    via m1 60.355 [expr {$yp + 0.4}]
+    vwire m2 60.355 [expr {$yp + 0.4}] [expr {$y0 + 15.8}] 0.26
+    via m1 65.645 $yp
+    vwire m2 65.645 $yn $yp
+    via m2 65.645 [dict get $ys NLOAD]
+    hwire m3 53.12 65.645 [dict get $ys NLOAD]
+
+    # PBIAS onto the gate of the column-load PMOS; it goes on up at x 59.5 to the PMOS diodes
+    set ::bias_pbias_y [dict get $ys PBIAS]
+    set ::bias_pd_y [dict get $ys PD]
+    hwire m3 57.92 59.75 $::bias_pbias_y
+    set pad [expr {$yp - [pad_y p 2]}]
+    stack m1 m3 59.5 $pad
+    hwire m1 59.5 60.6 $pad 0.23
 }
 
 # ANTI-ECLIPSE LEVEL
@@ -635,6 +745,236 @@ proc bias_eclipse_level {y0} {
 
     net_label NLOAD m2 47.5 [expr {$nload_y - 0.15}] 48.5 [expr {$nload_y + 0.15}]
     net_label ECLIPSE m2 66.0 [expr {$ya - 0.15}] 66.6 [expr {$ya + 0.15}]
+}
+
+# AUTO-ZEROED M STAGE
+# Source I sits between the two PMOS diodes of the bias block in one row on the VDD well, all with
+# the gate along x. Above it a row of NMOS on a VSS rail and a row of PMOS on a VDD rail hold M, S2,
+# the S1 pair with its dummies and S3 on the right and the two clock inverters at the left edge.
+# The S1 halves stand left of the G spine at x 27 and their dummies right of it. G runs on met4 from
+# the spine over a VSS shield on met3 to M and on to the top plate of CH, which fills the right half.
+proc azstage {y0} {
+    set ys [expr {$y0 + 12.0}]
+    set yd [expr {$ys - 3.0}]
+    set ::pbias_bar_y [expr {$ys - [pad_y p 12]}]
+    set bar $::pbias_bar_y
+
+    # SOURCE ROW
+    device xisource sky130_fd_pr__pfet_01v8 29.0 $ys {w 12 l 4 nf 4 m 1 guard 0}
+    device xdiode1 sky130_fd_pr__pfet_01v8 10.5 $yd {w 6 l 15 nf 1 m 1 guard 0}
+    device xdiode2 sky130_fd_pr__pfet_01v8 47.5 $yd {w 6 l 15 nf 1 m 1 guard 0}
+    rect nwell 1.8 [expr {$y0 + 3.0}] 56.5 [expr {$y0 + 20.0}]
+    ntap_row 2.2 56.1 [expr {$y0 + 19.4}]
+    hwire m1 1.0 59.65 $bar 0.23
+    foreach x {18.145 55.145} {
+        rect m1 [expr {$x - 0.115}] [expr {$bar - 0.08}] [expr {$x + 0.115}] [expr {$yd - 2.9}]
+    }
+    foreach x {2.855 39.855} {
+        via m1 $x [expr {$yd + 2.0}]
+        vwire m2 $x [expr {$yd + 2.0}] [expr {$y0 + 20.7}] 0.26
+    }
+    foreach x {6.0 19.2 42.0 52.0} {
+        via li $x [expr {$y0 + 19.4}]
+        vwire m1 $x [expr {$y0 + 19.4}] [expr {$y0 + 20.7}] 0.29
+        via m1 $x [expr {$y0 + 20.7}]
+    }
+    rail VDD 1.8 [expr {$y0 + 20.2}] [expr {$y0 + 21.2}]
+    set ::source_y [expr {$y0 + 16.5}]
+    set ::drain_y [expr {$y0 + 8.3}]
+    foreach k {0 1 2 3 4} {
+        set x [expr {29.0 + [strip_x 4 4 $k]}]
+        via m1 $x [expr {$k % 2 ? $::drain_y : $::source_y}]
+    }
+    hwire m2 19.5 37.58 $::source_y
+    hwire m2 24.71 34.8 $::drain_y
+
+    # DEGENERATION
+    # Three pieces stand in the margin left of the sink column, VDD at the bottom, SOURCE at the top.
+    lassign [pieces tulca_azstage sourcedeg 3] generator piece half head
+    set center [expr {([lindex $head 0] + [lindex $head 1]) / 2}]
+    set top [expr {$y0 - 10.5}]
+    set yr [expr {$top - $center}]
+    set bottom [expr {$yr - $center}]
+    foreach name {xsourcedeg1 xsourcedeg2 xsourcedeg3} x {1.5 2.7 3.9} {
+        device $name $generator $x $yr $piece
+    }
+    hwire m1 1.5 2.7 $top
+    hwire m1 2.7 3.9 $bottom
+    via m1 1.5 [expr {$bottom - 0.7}]
+    vwire m2 1.5 [expr {$bottom - 1.7}] [expr {$bottom - 0.7}]
+    rail VDD 1.0 [expr {$bottom - 2.2}] [expr {$bottom - 1.2}]
+    via m1 3.9 $top
+    hwire m2 3.9 19.5 $top
+    via m2 19.5 $top
+    vwire m3 19.5 $top $::source_y
+    via m2 19.5 $::source_y
+
+    # SWITCH ROWS
+    set yn [expr {$y0 + 30.0}]
+    set yp [expr {$y0 + 39.5}]
+    set yg [expr {$y0 + 34.5}]
+    rail VSS 10.5 [expr {$y0 + 22.0}] [expr {$y0 + 23.0}]
+    ptap_row 11.0 41.0 [expr {$y0 + 23.7}]
+    foreach x {13.7 16.2 20.0 24.0 31.0 35.0 39.5} {
+        via li $x [expr {$y0 + 23.7}]
+        vwire m1 $x [expr {$y0 + 22.5}] [expr {$y0 + 23.7}] 0.29
+        via m1 $x [expr {$y0 + 22.5}]
+    }
+    rect nwell 10.9 [expr {$y0 + 37.0}] 35.2 [expr {$y0 + 44.0}]
+    ntap_row 11.3 34.8 [expr {$y0 + 43.3}]
+    foreach x {17.0 20.0 23.0 31.0} {
+        via li $x [expr {$y0 + 43.3}]
+        vwire m1 $x [expr {$y0 + 43.3}] [expr {$y0 + 45.0}] 0.29
+        via m1 $x [expr {$y0 + 45.0}]
+    }
+    rail VDD 10.5 [expr {$y0 + 44.5}] [expr {$y0 + 45.5}]
+
+    # CLOCK INVERTERS
+    # AZ to AZB and RD to RDB, NMOS on the VSS rail, PMOS on the VDD rail, gate lines at x - 1.
+    foreach {x name top} [list 12.5 xazinv [expr {$yp + 0.855}] 15.0 xrdinv [expr {$y0 + 44.0}]] {
+        device ${name}n sky130_fd_pr__nfet_01v8 $x $yn {w 0.42 l 0.15 nf 1 m 1 guard 0}
+        device ${name}p sky130_fd_pr__pfet_01v8 $x $yp {w 0.84 l 0.15 nf 1 m 1 guard 0}
+        foreach {y type w} [list $yn n 0.42 $yp p 0.84] {
+            set offset [pad_y $type $w]
+            foreach pad [list [expr {$y + $offset}] [expr {$y - $offset}]] {
+                rect m1 [expr {$x - 1.15}] [expr {$pad - 0.115}] [expr {$x + 0.145}] [expr {$pad + 0.115}]
+            }
+            via m1 [expr {$x - 0.22}] $y
+            via m1 [expr {$x + 0.22}] $y
+        }
+        vwire m2 [expr {$x - 0.22}] [expr {$y0 + 22.5}] $yn 0.26
+        vwire m2 [expr {$x - 0.22}] $yp [expr {$y0 + 45.0}] 0.26
+        set bottom [expr {$x < 14 ? $y0 + 26.5 : $yn - 0.6}]
+        vwire m1 [expr {$x - 1.0}] $bottom $top
+    }
+
+    # S1 PAIR AND DUMMIES
+    # Halves left of the spine with D on their outer strips, dummies right of it with both strips on G.
+    device xs1n sky130_fd_pr__nfet_01v8_lvt 26.0 $yn {w 0.84 l 0.15 nf 1 m 1 guard 0}
+    device xs1ndummy sky130_fd_pr__nfet_01v8_lvt 28.0 $yn {w 0.42 l 0.15 nf 1 m 1 guard 0}
+    device xs1 sky130_fd_pr__pfet_01v8 26.0 $yp {w 0.84 l 0.5 nf 1 m 1 guard 0}
+    device xs1dummy sky130_fd_pr__pfet_01v8 28.0 $yp {w 0.42 l 0.5 nf 1 m 1 guard 0}
+    foreach {x y type w side} [list 26.0 $yn n 0.84 -1 28.0 $yn n 0.42 1 26.0 $yp p 0.84 -1 28.0 $yp p 0.42 1] {
+        set offset [pad_y $type $w]
+        set half [expr {$type eq "n" ? 0.145 : 0.23}]
+        set line [expr {$x + $side}]
+        foreach pad [list [expr {$y + $offset}] [expr {$y - $offset}]] {
+            rect m1 [expr {min($line - 0.15, $x - $half)}] [expr {$pad - 0.115}] [expr {max($line + 0.15, $x + $half)}] [expr {$pad + 0.115}]
+        }
+        vwire m1 $line [expr {$y - $offset - 0.115}] [expr {$y + $offset + 0.115}]
+    }
+    hwire m1 26.105 28.335 $yn 0.2
+    hwire m1 26.28 28.51 $yp 0.2
+    vwire m1 27.0 $yn $yp
+    via m1 25.78 $yn
+    via m1 25.605 $yp
+    vwire m2 25.7 $yn $yp 0.4
+
+    # S2 AND M
+    device xs2 sky130_fd_pr__nfet_01v8 33.0 $yn {w 1 l 0.15 nf 1 m 1 guard 0}
+    set pad [pad_y n 1]
+    foreach sign {-1 1} {
+        rect m1 32.855 [expr {$yn + $sign * $pad - 0.115}] 34.15 [expr {$yn + $sign * $pad + 0.115}]
+    }
+    vwire m1 34.0 [expr {$y0 + 25.3}] [expr {$yn + $pad + 0.115}]
+    device xm sky130_fd_pr__nfet_01v8_lvt 37.0 $yn {w 5 l 0.5 nf 4 m 1 guard 0}
+    set pad [expr {$yn + [pad_y n 5]}]
+    hwire m1 35.585 38.415 $pad 0.23
+    vwire m1 37.0 $pad $yg
+    set cout_y [expr {$y0 + 28.3}]
+    set d_y [expr {$y0 + 31.7}]
+    foreach k {0 1 2 3 4} {
+        set x [expr {37.0 + [strip_x 0.5 4 $k]}]
+        via m1 $x [expr {$k % 2 ? $d_y : $cout_y}]
+    }
+    via m1 33.22 $yn
+    vwire m2 33.22 $cout_y $yn 0.26
+    hwire m2 33.22 40.0 $cout_y
+    via m2 40.0 $cout_y
+    set ::azstage_cout_y $cout_y
+    via m1 32.78 $yn
+    set ::azstage_vclamp_y [expr {$y0 + 27.0}]
+    vwire m2 32.78 $::azstage_vclamp_y $yn 0.26
+    hwire m2 32.78 $::vclamp_x $::azstage_vclamp_y
+
+    # D
+    hwire m2 25.7 37.79 $d_y
+    via m2 34.8 $::drain_y
+    vwire m3 34.8 $::drain_y $d_y
+    via m2 34.8 $d_y
+    net_label D m2 30.0 [expr {$d_y - 0.15}] 31.0 [expr {$d_y + 0.15}]
+
+    # S3
+    # Two fingers; the left one has its gate pad at the bottom and the right one at the top.
+    device xs3 sky130_fd_pr__pfet_01v8 33.5 $yp {w 4 l 0.15 nf 2 m 1 guard 0}
+    rect m1 32.15 [expr {$yp - 2.435}] 33.405 [expr {$yp - 2.205}]
+    rect m1 32.15 [expr {$yp + 2.205}] 33.885 [expr {$yp + 2.435}]
+    vwire m1 32.3 [expr {$yp - 2.435}] [expr {$y0 + 42.9}]
+    via m1 33.5 [expr {$yp - 1.2}]
+    vwire m2 33.5 $d_y [expr {$yp - 1.2}] 0.26
+    foreach x {33.06 33.94} {
+        via m1 $x [expr {$yp + 1.3}]
+        vwire m2 $x [expr {$yp + 1.3}] [expr {$y0 + 45.0}] 0.26
+    }
+
+    # G
+    stack m1 m4 27.0 $yg
+    stack m1 m4 37.0 $yg
+    hwire m4 27.0 42.9 $yg 0.5
+    net_label G m4 29.0 [expr {$yg - 0.25}] 30.0 [expr {$yg + 0.25}]
+    rect m3 27.55 [expr {$yg - 1.6}] 36.45 [expr {$yg + 0.9}]
+    rect m3 37.55 [expr {$yg - 1.6}] 41.2 [expr {$yg + 0.9}]
+    rect m3 36.45 [expr {$yg - 1.6}] 37.55 [expr {$yg - 0.85}]
+    rect m3 40.6 [expr {$y0 + 22.2}] 41.2 [expr {$yg - 1.6}]
+    square via2 40.9 [expr {$y0 + 22.5}] 0.14
+
+    # CLOCKS
+    # AZ reaches the inverter and S1n below the rows and the PMOS dummy above them, AZB the NMOS
+    # dummy below and S1p above. CLP comes in below them to S2, RDB above them to S3.
+    set az_low [expr {$y0 + 26.5}]
+    set azb_low [expr {$y0 + 27.8}]
+    set az_high [expr {$y0 + 41.2}]
+    set azb_high [expr {$y0 + 42.4}]
+    set rdb_y [expr {$y0 + 42.9}]
+    set clp_y [expr {$y0 + 25.3}]
+    vwire m3 10.5 [expr {$az_low - 0.15}] [expr {$az_high + 0.15}]
+    hwire m3 10.35 25.0 $az_low
+    stack m1 m3 11.5 $az_low
+    stack m1 m3 25.0 $az_low
+    vwire m1 25.0 $az_low $yn
+    hwire m3 10.35 29.0 $az_high
+    stack m1 m3 29.0 $az_high
+    vwire m1 29.0 $yp $az_high
+    net_label AZ m3 10.35 [expr {$yn + 3.0}] 10.65 [expr {$yn + 4.0}]
+
+    vwire m2 12.72 $azb_low $azb_high 0.26
+    via m2 12.72 $azb_low
+    via m2 12.72 $azb_high
+    hwire m3 12.72 29.0 $azb_low
+    stack m1 m3 29.0 $azb_low
+    vwire m1 29.0 $azb_low $yn
+    hwire m3 12.72 25.0 $azb_high
+    stack m1 m3 25.0 $azb_high
+    vwire m1 25.0 $yp $azb_high
+
+    vwire m2 15.22 $yn $rdb_y 0.26
+    hwire m2 15.22 32.3 $rdb_y
+    via m1 32.3 $rdb_y
+    set ::azstage_rd_y [expr {$y0 + 44.0}]
+    stack m1 m3 14.0 $::azstage_rd_y
+
+    hwire m3 11.0 34.0 $clp_y
+    stack m1 m3 34.0 $clp_y
+    net_label CLP m3 11.0 [expr {$clp_y - 0.15}] 12.0 [expr {$clp_y + 0.15}]
+
+    # HOLD CAPACITOR
+    # Top plate (G) on met4 meets the G wire at its left edge. The bottom plate (VS) is reached
+    # through the kit's met4 contact strip on the right edge, which runs up to the top edge.
+    set xh 54.3
+    set yh [expr {$y0 + 35.0}]
+    device xhold sky130_fd_pr__cap_mim_m3_1 $xh $yh {w 22 l 22}
+    set ::hold_vs_x [expr {$xh + 11.67}]
+    set ::hold_vs_y $yh
 }
 
 # COLUMN LOAD
@@ -826,7 +1166,7 @@ proc colload {y0} {
 }
 
 # TOP CELL
-# The floor plan from the bottom: region, base and height in um. Regions not drawn yet keep their place.
+# The floor plan from the bottom: region, base and height in um.
 set floor {
     trimdac 0.0 440.0
     busdrv 440.0 130.0
@@ -835,18 +1175,17 @@ set floor {
     pbuf 640.0 20.0
     colload 640.0 22.0
 }
-set drawn {trimdac busdrv bias pbuf colload}
 set core_ports {VDD VSS IBIAS PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
+
+# TULCA_REGION=NAME draws one region alone as the cell of its block, with that block's ports, so that
+# it can be checked against its own schematic. The bias block and azstage share rows and are drawn
+# only within the core.
 set block_ports {
     trimdac {VDD VSS PD T0 T1 T2 T3 T4 T5 VCLAMP}
     busdrv {VDD VSS NBIAS RD PD COL COUT BUS}
-    bias {VDD VSS IBIAS PD NBIAS PBIAS NLOAD ECLIPSE}
     pbuf {VDD VSS PBIAS COLUMN VS}
     colload {COLUMN NLOAD VSS VDD PBIAS ECLIPSE RD PD}
 }
-
-# TULCA_REGION=NAME draws one region alone as the cell of its block, with that block's ports, so that
-# each region can be checked against its own schematic.
 if {[info exists env(TULCA_REGION)]} {
     set region $env(TULCA_REGION)
     set top tulca_$region
@@ -863,7 +1202,7 @@ snap internal
 load $top -force
 set height 0.0
 foreach {region base size} $floor {
-    if {$region in $drawn} {$region $base}
+    $region $base
     set height [expr {max($height, $base + $size)}]
 }
 straps 0.0 $height
@@ -872,12 +1211,68 @@ net_label VDD m3 [lindex $vdd_x 0] 0.0 [lindex $vdd_x 1] 2.0
 
 # JOINS BETWEEN REGIONS
 if {$top eq "tulca_core"} {
-    # PD from the header up to the steering logic
-    set pd_header [expr {432.5 + [pad_y p 5]}]
     set pd_track [expr {440.0 + 5.5 + 0.9 * 6}]
+    set rd_track [expr {440.0 + 5.5 + 0.9 * 5}]
+    set pbias_y 636.5
+    set rd_y 637.5
+    set pd_y 638.5
+    set vs_y 639.0
+
+    # PD from the DAC header to the steering logic and on up to the bias switches
+    set pd_header [expr {432.5 + [pad_y p 5]}]
     stack m1 m3 36.2 $pd_header
-    vwire m3 36.2 $pd_header $pd_track
+    vwire m3 36.2 $pd_header $bias_pd_y
     hwire m3 18.8 36.45 $pd_track
+    via m2 36.2 $bias_pd_y
+    hwire m2 36.2 48.6 $bias_pd_y
+
+    # PD and RD up the left margin to the clock inverters and the column load. PD jogs on met2 under RD.
+    via m2 11.3 $pd_track
+    hwire m2 7.8 11.3 $pd_track
+    via m2 7.8 $pd_track
+    vwire m3 7.8 $pd_track $pd_y
+    hwire m3 8.85 11.0 $rd_track
+    vwire m3 9.0 [expr {$rd_track - 0.15}] $rd_y
+    hwire m3 9.0 14.0 $azstage_rd_y
+
+    # COUT from M down to the steering switches
+    hwire m2 35.94 40.0 [expr {440.0 + 22.0}]
+    via m2 40.0 [expr {440.0 + 22.0}]
+    vwire m3 40.0 [expr {440.0 + 22.0}] $azstage_cout_y
+
+    # VCLAMP from the DAC up the channel to S2
+    hwire m2 35.5 $vclamp_x $dac_vclamp_y
+    via m2 $vclamp_x $dac_vclamp_y
+    vwire m3 $vclamp_x $dac_vclamp_y $azstage_vclamp_y
+    via m2 $vclamp_x $azstage_vclamp_y
+
+    # PBIAS from the bias switches to the PMOS diodes, then up the left edge to pbuf and the column load
+    vwire m3 59.5 $bias_pbias_y $pbias_bar_y
+    stack m1 m3 59.5 $pbias_bar_y
+    stack m1 m3 1.2 $pbias_bar_y
+    vwire m3 1.2 $pbias_bar_y $pbias_y
+    via m2 1.2 $pbias_y
+    hwire m2 1.2 46.5 $pbias_y
+    set pbuf_pad [expr {640.0 + 8.0 - [pad_y p 8]}]
+    via m2 20.0 $pbias_y
+    vwire m3 20.0 $pbias_y $pbuf_pad
+    stack m1 m3 20.0 $pbuf_pad
+
+    # RD, PD and PBIAS into the column load's inputs on its bottom edge
+    foreach {x y} [list 46.5 $pbias_y 45.1 $rd_y 48.4 $pd_y] {
+        if {$x != 46.5} {
+            via m2 [expr {$x == 45.1 ? 9.0 : 7.8}] $y
+            hwire m2 [expr {$x == 45.1 ? 9.0 : 7.8}] $x $y
+        }
+        via m2 $x $y
+        vwire m3 $x $y 640.0
+    }
+
+    # VS from pbuf down to the bottom plate of CH, on met4 around the top plate
+    vwire m4 $hold_vs_x $hold_vs_y $vs_y 0.48
+    hwire m4 27.0 [expr {$hold_vs_x + 0.24}] $vs_y 0.5
+    vwire m4 27.0 $vs_y [expr {640.0 + 8.0}] 0.5
+    stack m2 m4 27.0 [expr {640.0 + 8.0}]
 
     # ECLIPSE and NLOAD up the channel from the bias block to the column load
     foreach {net x} [list ECLIPSE $eclipse_x NLOAD $nload_x] {
