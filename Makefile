@@ -77,8 +77,9 @@ crossings:
 
 # ALPHA AND FPN BUDGET
 # One dark line for each device of the channel, at tt and ss_cold: about 6 minutes on two cores.
+# It runs on the schematic, where every device keeps its block and name for the table.
 alpha:
-	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --out build/alpha
+	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --schematic --out build/alpha
 	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
 
 check:

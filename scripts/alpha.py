@@ -13,12 +13,15 @@ PROGRAM = "alpha"
 SHIFT_VOLTS = 0.01      # threshold step of one MOS
 RESISTOR_STEP = 0.01    # relative step of one resistor body
 READ_TIME = "6.655u"    # the fpn bench's bus read
-SOURCE_I = ("tulca_azstage", "xsource")
+# Source I is the PMOS with its gate on PBIAS and a channel end on D. In the extracted core it is
+# found in tulca_core itself, as fingers with numbered names.
+SOURCE_I = {"cells": ("tulca_azstage", "tulca_core"), "gate": "pbias", "end": "d"}
 CELLS_ABOVE = ("tulca_core", "tulca_channel")
 CHANNEL_PATH = "xchannel"
 RESISTOR = "sky130_fd_pr__res_high_po"
+DRAWN_RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_(\d)p(\d\d)")
 HEAD = "sky130_fd_pr__res_generic_po_head"
-COLUMNS = ("device", "model", "w", "l", "sigma", "unit", "response_mv", "contribution_uv")
+COLUMNS = ("device", "model", "w", "l", "sigma", "unit", "response_mv", "contribution_uv", "part")
 ERRORS = re.compile(r"(?i)^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"timestep too small|singular matrix|no such command|is not a valid .* line, ignored|"
                     r"^undefined parameter|unable to open input file|could not find a valid|"
@@ -119,10 +122,17 @@ def paths(cells):
     return found
 
 
+def is_source_i(cell, kind, nodes):
+    ends = {nodes[0].lower(), nodes[2].lower()}
+    return (cell in SOURCE_I["cells"] and kind == "pmos" and nodes[1].lower() == SOURCE_I["gate"]
+            and SOURCE_I["end"] in ends)
+
+
 def devices(cells, placed):
-    """Every MOS and res_high_po of the placed leaf cells, with its kind, sizes and flat path."""
+    """Every MOS and res_high_po of the placed leaf cells, with its kind, sizes and flat path. The
+    kit's resistors of a drawn width (res_high_po_0p35 and so on) wrap res_high_po as x0."""
     found = []
-    for cell, path in placed.items():
+    for cell, path_of in placed.items():
         for statement in cells[cell]["body"]:
             words = statement.split()
             if words[0][0].lower() != "x":
@@ -130,21 +140,29 @@ def devices(cells, placed):
             name, nodes, model, parameters = instance(words)
             model = model.lower()
             label = f"{cell}.{name.lower()}"
+            path = f"{path_of}.{name.lower()}"
             if "m" in parameters:
                 raise Refusal(f"{label} has m=, which shares one mismatch draw")
             if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
                 if len(nodes) != 4:
                     raise Refusal(f"{label} has {len(nodes)} nodes, a MOS has 4")
                 kind = "pmos" if "pfet" in model else "nmos"
-            elif model == RESISTOR:
+            elif model == RESISTOR or DRAWN_RESISTOR.fullmatch(model):
                 if len(nodes) != 3:
                     raise Refusal(f"{label} has {len(nodes)} nodes, res_high_po has 3")
                 kind = "resistor"
+                drawn = DRAWN_RESISTOR.fullmatch(model)
+                if drawn:
+                    if "w" in parameters:
+                        raise Refusal(f"{label} has w= on {model}, whose width is in its name")
+                    parameters["w"] = f"{drawn[1]}.{drawn[2]}"
+                    path += ".x0"
             else:
                 continue
             found.append({"device": label, "cell": cell, "name": name, "kind": kind, "model": model,
                           "w": number(parameters, "w", label), "l": number(parameters, "l", label),
-                          "mult": number(parameters, "mult", label, 1.0), "path": f"{path}.{name.lower()}"})
+                          "mult": number(parameters, "mult", label, 1.0), "path": path,
+                          "source_i": is_source_i(cell, kind, nodes)})
     return found
 
 
@@ -319,16 +337,16 @@ def budget(targets, values, coefficients):
             unit = "V"
         rows.append({"device": device["device"], "model": device["model"], "w": device["w"], "l": device["l"],
                      "sigma": spread, "unit": unit, "response_mv": 1000 * response,
-                     "contribution_uv": 1e6 * contribution})
+                     "contribution_uv": 1e6 * contribution, "part": "source_i" if device["source_i"] else "-"})
     return rows
 
 
 def alpha_of(rows):
-    name = ".".join(SOURCE_I)
-    for row in rows:
-        if row["device"] == name:
-            return abs(row["response_mv"]) / (1000 * SHIFT_VOLTS)
-    raise Refusal(f"source I ({name}) is not among the devices")
+    """The bus step for the threshold step of every finger of source I together."""
+    fingers = [row for row in rows if row["part"] == "source_i"]
+    if not fingers:
+        raise Refusal("source I (the PMOS on PBIAS and D) is not among the devices")
+    return abs(sum(row["response_mv"] for row in fingers)) / (1000 * SHIFT_VOLTS)
 
 
 def total_uv(rows):
@@ -365,6 +383,8 @@ def read_data(path):
                 raise Refusal(f"{path} line {number_} has a {column} that is not finite")
         if row["contribution_uv"] < 0 or row["sigma"] <= 0:
             raise Refusal(f"{path} line {number_} has a negative contribution or no sigma")
+        if row["part"] not in ("source_i", "-"):
+            raise Refusal(f"{path} line {number_} has the part {row['part']}, not source_i or -")
         rows.append(row)
     if not rows:
         raise Refusal(f"{path} holds no device")

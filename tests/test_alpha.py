@@ -70,6 +70,26 @@ class Netlist(unittest.TestCase):
         with self.assertRaisesRegex(alpha.Refusal, "more than once"):
             alpha.paths(cells)
 
+    def test_flat_extracted_core(self):
+        # source I in fingers found by its nets, a drawn resistor's width from its model name
+        cells = alpha.subcircuits(case("alpha_core_flat.spice"))
+        found = {device["device"]: device for device in alpha.devices(cells, alpha.paths(cells))}
+        self.assertEqual(sorted(found), ["tulca_core.x0", "tulca_core.x1", "tulca_core.x2", "tulca_core.x3",
+                                         "tulca_core.x4"])
+        self.assertEqual([name for name, device in sorted(found.items()) if device["source_i"]],
+                         ["tulca_core.x1", "tulca_core.x2"])
+        self.assertEqual((found["tulca_core.x3"]["kind"], found["tulca_core.x3"]["w"]), ("resistor", 0.35))
+        self.assertEqual(found["tulca_core.x3"]["path"], "xchannel.xcore.x3.x0")
+        rows = [{"device": name, "part": "source_i" if device["source_i"] else "-", "response_mv": -1.0}
+                for name, device in found.items()]
+        self.assertAlmostEqual(alpha.alpha_of(rows), 0.2, places=9)
+
+    def test_drawn_resistor_with_a_width_is_refused(self):
+        text = case("alpha_core_flat.spice").replace("res_high_po_0p35 l=100", "res_high_po_0p35 w=0.35 l=100")
+        cells = alpha.subcircuits(text)
+        with self.assertRaisesRegex(alpha.Refusal, "width is in its name"):
+            alpha.devices(cells, alpha.paths(cells))
+
     def test_bad_sizes_are_refused(self):
         for old, new, words in (("w=4 l=16", "w=4 l=16 m=2", "m="), ("w=4 l=16", "w={4} l=16", "not a plain number"),
                                 ("w=4 l=16", "l=16", "has no w")):
@@ -157,9 +177,10 @@ class Record(unittest.TestCase):
             cases = {
                 "": "does not start with the header",
                 " ".join(alpha.COLUMNS) + "\n": "holds no device",
-                " ".join(alpha.COLUMNS) + "\nleaf_a.xn nfet 4 16 0.0004 V -5 x\n": "does not parse",
+                " ".join(alpha.COLUMNS) + "\nleaf_a.xn nfet 4 16 0.0004 V -5 x -\n": "does not parse",
                 " ".join(alpha.COLUMNS) + "\nleaf_a.xn nfet 4 16 0.0004 V -5\n": "has 7 fields",
-                " ".join(alpha.COLUMNS) + "\nleaf_a.xn nfet 4 16 0.0004 V -5 inf\n": "not finite",
+                " ".join(alpha.COLUMNS) + "\nleaf_a.xn nfet 4 16 0.0004 V -5 inf -\n": "not finite",
+                " ".join(alpha.COLUMNS) + "\nleaf_a.xn nfet 4 16 0.0004 V -5 1 gate\n": "not source_i",
             }
             for text, words in cases.items():
                 with open(os.path.join(folder, "tt", "alpha.dat"), "w") as handle:

@@ -5,3 +5,5 @@ The planted fault tests/faults/sink_steered_during_az.patch swaps the two steeri
 With the complementary S1 the auto-zero loop still servos G, now near 0.5 V, against the sink. On a patched copy `signoff sim signoff/tulca.toml cds --corner tt,ss_cold,ss_hot,ff_hot,sf_cold` gave a gain of 0.67 to 0.69, inside the row, with a dark bus of 0.12 V at tt and 10.8 to 15.0 uA through S2.
 
 Fix: the fault now names clamp_current, the row kept for this case (design review finding R1), which it fails at all five corners. The patch itself is unchanged.
+
+Once the core was simulated as extracted, a patch to cells/tulca_busdrv.spice alone no longer reached the netlist that the benches run. The patch now makes the same swap in layout/tulca_core.tcl (READ and PARK exchanged in the list that wires the steering gates), and the fault entry rebuilds with `make layout`. On a patched copy, `signoff sim signoff/tulca.toml cds --corner tt` on the extracted core gave a gain of 0.676, a dark bus of 0.12 V and a clamp_ua of -13.06, that is 13 uA drawn out of the DAC through S2, so clamp_current still fails.
