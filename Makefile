@@ -51,7 +51,9 @@ layout:
 	@grep -h "um2" build/layout/*.log
 
 # ONE DARK AND ONE LIT LINE
+# on the extracted core, so the layout is drawn first
 line:
+	$(MAKE) --no-print-directory layout
 	signoff sim signoff/tulca.toml cds --corner tt
 
 # SIGNOFF
@@ -71,8 +73,10 @@ datasheet:
 	python3 scripts/plot_datasheet.py build/signoff/tulca
 
 # CROSSINGS
-# Each block's shortest bench at the crossings of the ranges, outside CI. Writes doc/crossings.md.
+# Each block's shortest bench at the crossings of the ranges, outside CI, on the extracted core.
+# Writes doc/crossings.md.
 crossings:
+	$(MAKE) --no-print-directory layout
 	python3 scripts/crossings.py
 
 # ALPHA AND FPN BUDGET

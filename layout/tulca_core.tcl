@@ -779,14 +779,14 @@ proc azstage {y0} {
         via m1 $x [expr {$y0 + 20.7}]
     }
     rail VDD 1.8 [expr {$y0 + 20.2}] [expr {$y0 + 21.2}]
-    set ::source_y [expr {$y0 + 16.5}]
-    set ::drain_y [expr {$y0 + 8.3}]
+    set source_y [expr {$y0 + 16.5}]
+    set drain_y [expr {$y0 + 8.3}]
     foreach k {0 1 2 3 4} {
         set x [expr {29.0 + [strip_x 4 4 $k]}]
-        via m1 $x [expr {$k % 2 ? $::drain_y : $::source_y}]
+        via m1 $x [expr {$k % 2 ? $drain_y : $source_y}]
     }
-    hwire m2 19.5 37.58 $::source_y
-    hwire m2 24.71 34.8 $::drain_y
+    hwire m2 19.5 37.58 $source_y
+    hwire m2 24.71 34.8 $drain_y
 
     # DEGENERATION
     # Three pieces stand in the margin left of the sink column, VDD at the bottom, SOURCE at the top.
@@ -806,8 +806,8 @@ proc azstage {y0} {
     via m1 3.9 $top
     hwire m2 3.9 19.5 $top
     via m2 19.5 $top
-    vwire m3 19.5 $top $::source_y
-    via m2 19.5 $::source_y
+    vwire m3 19.5 $top $source_y
+    via m2 19.5 $source_y
 
     # SWITCH ROWS
     set yn [expr {$y0 + 30.0}]
@@ -899,8 +899,8 @@ proc azstage {y0} {
 
     # D
     hwire m2 25.7 37.79 $d_y
-    via m2 34.8 $::drain_y
-    vwire m3 34.8 $::drain_y $d_y
+    via m2 34.8 $drain_y
+    vwire m3 34.8 $drain_y $d_y
     via m2 34.8 $d_y
     net_label D m2 30.0 [expr {$d_y - 0.15}] 31.0 [expr {$d_y + 0.15}]
 

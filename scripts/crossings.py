@@ -127,7 +127,8 @@ def document(table, chosen, left_out, results):
         "",
         "The locked corners hold slow and fast transistors at their own supply and temperature. "
         "Here we run each block's shortest bench once at the crossings of the specification's ranges that they leave out, "
-        "on the schematic netlists, outside CI. Every run is one `signoff sim` of crossings/tulca.toml, which includes "
+        "on the netlists of signoff/tulca.toml (the extracted core and the pixel's schematic), outside CI. "
+        "Every run is one `signoff sim` of crossings/tulca.toml, which includes "
         "signoff/tulca.toml and adds the crossing corners, so every project and locked row of that bench is judged at each crossing.",
         "",
         "## Corners",

@@ -33,7 +33,7 @@ cells/tulca_channel.spice only connects the blocks. rtl/tulca_trim_sar.sv holds 
 
 ## Results
 
-All figures below come from one `signoff run signoff/tulca.toml` on commit 4f295ad (the CI run on a fresh clone), on the schematic netlists (no layout is drawn yet). FPN is the sigma over 40 fixed mismatch seeds at each corner. The read noise is a .noise estimate, because ngspice has no periodic noise analysis.
+All figures below come from one `signoff run signoff/tulca.toml` on commit 4f295ad (the CI run on a fresh clone), on the schematic netlists, before the core was drawn. FPN is the sigma over 40 fixed mismatch seeds at each corner. The read noise is a .noise estimate, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
     make check
 
-`make layout` draws the core strip with Magic into build/layout/, and each drawn region alone as the cell of its block; doc/layout.md gives the floor plan and the checks.
+`make layout` draws the core strip with Magic into build/layout/, and the trim DAC alone as the cell of its block. The benches simulate the core as extracted from it. doc/layout.md gives the floor plan and the checks.
 
 `make datasheet` redraws the plots in doc/ from the last sign-off run (it needs matplotlib).
 

@@ -2,7 +2,7 @@
 
 TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 24 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes.
 
-All figures in this sheet come from the schematic netlists, in the `signoff run signoff/tulca.toml` of the CI run on a fresh clone of commit 4f295ad unless a row names another run. No layout is drawn yet.
+All figures in this sheet come from the schematic netlists, in the `signoff run signoff/tulca.toml` of the CI run on a fresh clone of commit 4f295ad unless a row names another run. They predate the drawn core, which the benches now simulate as extracted (doc/layout.md).
 
 ## Pins
 
@@ -104,7 +104,7 @@ ngspice has no periodic noise analysis, so the read noise is an estimate from .n
 
 ## Not done yet
 
-- The core is not drawn, so every figure is from the schematic. FPN and settling must still be shown on the extracted core.
+- The figures of this sheet are still those of the schematic. doc/layout.md compares each bench at tt on the extracted core with the schematic, but the whole sign-off run has not been repeated on the extraction.
 - The real-number model and its agreement with the transistors.
 - The trim search's own bench, reset test and routed flow.
 - The runs of each block's shortest bench at the crossings of the ranges are recorded in doc/crossings.md (`make crossings`). They must be run again once S1 conducts at sf_cold.
