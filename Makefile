@@ -5,7 +5,7 @@ RTL := $(wildcard rtl/*.sv)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := python3 iverilog yosys magic
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-REGIONS := trimdac busdrv pbuf colload
+REGIONS := trimdac
 
 export TMPDIR := /tmp
 
@@ -35,12 +35,12 @@ unit:
 	python3 tests/run.py
 
 # LAYOUT
-# The core, then each drawn region alone as the cell of its block. Magic can stop on a script error
+# The core, then the trim DAC alone as the cell of its block. Magic can stop on a script error
 # without a failing exit code, so every GDS is removed first and must be there afterwards.
 layout:
 	@test -n "$${PDK_ROOT:-}" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/layout
-	rm -f build/layout/*.gds
+	rm -f build/layout/*.gds build/layout/*.log
 	$(MAGIC) layout/tulca_core.tcl </dev/null >build/layout/tulca_core.log 2>&1
 	test -s build/layout/tulca_core.gds || { tail build/layout/tulca_core.log >&2; exit 1; }
 	@for region in $(REGIONS); do \
@@ -57,7 +57,9 @@ layout-plot:
 	$$PYTHON_EXE scripts/plot_layout.py build/layout/tulca_core.gds doc/layout.png
 
 # ONE DARK AND ONE LIT LINE
+# on the extracted core, so the layout is drawn first
 line:
+	$(MAKE) --no-print-directory layout
 	signoff sim signoff/tulca.toml cds --corner tt
 
 # SIGNOFF
@@ -77,14 +79,17 @@ datasheet:
 	python3 scripts/plot_datasheet.py build/signoff/tulca
 
 # CROSSINGS
-# Each block's shortest bench at the crossings of the ranges, outside CI. Writes doc/crossings.md.
+# Each block's shortest bench at the crossings of the ranges, outside CI, on the extracted core.
+# Writes doc/crossings.md.
 crossings:
+	$(MAKE) --no-print-directory layout
 	python3 scripts/crossings.py
 
 # ALPHA AND FPN BUDGET
 # One dark line for each device of the channel, at tt and ss_cold: about 6 minutes on two cores.
+# It runs on the schematic, where every device keeps its block and name for the table.
 alpha:
-	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --out build/alpha
+	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --schematic --out build/alpha
 	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
 
 check:
