@@ -12,7 +12,7 @@ iwhole PIX 0 {iwhole}
 
 .control
 set num_threads=1
-save bus PIX xchannel.column
+save bus PIX xchannel.column xchannel.xcore.eclipse
 
 * Vectors made before the first analysis live in the constants plot and survive every run.
 compose wholes values 0.1u 0.3u 1u 3u 10u
@@ -23,6 +23,7 @@ let whole_bus = vector(5)
 let low_swing = 0
 let high_swing = 0
 let bus_300 = 0
+let dark_gap = 0
 let k = 0
 
 * SWING SCALE
@@ -43,6 +44,11 @@ while k < 3
   meas tran out find v(bus) at=6.655u
   let swings[k] = level - signal
   let lit_bus[k] = out
+  if k = 0
+    meas tran column_dark find v(xchannel.column) at=6.5u
+    meas tran clamp_level find v(xchannel.xcore.eclipse) at=6.5u
+    let dark_gap = column_dark - clamp_level
+  end
   let k = k + 1
 end
 let low_swing = swings[1] - swings[0]
@@ -69,10 +75,12 @@ let bus_300_mv = 1000 * bus_300
 let scale_swing_mv = 1000 * high_swing
 let lowest_mv = 1000 * vecmin(whole_bus)
 let eclipse_mv = lowest_mv - bus_300_mv
+* how far a dark column line sits above the clamp's level in the second sample
+let dark_gap_mv = 1000 * dark_gap
 if abs(high_swing - 0.3) > 0.02
   echo "eclipse: the second lit line reads $&scale_swing_mv mV of swing, not 300 mV"
   let eclipse_mv = -1000
 end
-print bus_dark_mv bus_300_mv scale_swing_mv lowest_mv eclipse_mv
+print bus_dark_mv bus_300_mv scale_swing_mv lowest_mv eclipse_mv dark_gap_mv
 .endc
 .end

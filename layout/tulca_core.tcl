@@ -674,7 +674,7 @@ proc bias_eclipse_level {y0} {
 
     # SINKS
     device xecresetsink sky130_fd_pr__nfet_01v8 53.5 $ya {w 0.42 l 10.5 nf 1 m 1 guard 0}
-    device xecsink sky130_fd_pr__nfet_01v8 61.2 $ya {w 2 l 2 nf 1 m 1 guard 0}
+    device xecsink sky130_fd_pr__nfet_01v8 61.2 $ya {w 2 l 2.5 nf 1 m 1 guard 0}
     vwire m1 53.5 $nload_y [expr {$ya + [pad_y n 0.42]}] 0.3
     vwire m1 61.2 $nload_y [expr {$ya + [pad_y n 2]}] 0.3
     via m1 53.5 $nload_y
@@ -682,9 +682,9 @@ proc bias_eclipse_level {y0} {
     hwire m2 47.5 $::nload_x $nload_y
     via m2 $::nload_x $nload_y
     lappend ::channel(NLOAD) $nload_y
-    hwire m1 58.78 60.17 $ya 0.2
-    vwire m1 59.5 [expr {$y0 + 26.5}] $ya 0.3
-    via m1 59.5 [expr {$y0 + 26.5}]
+    hwire m1 58.78 59.92 $ya 0.2
+    vwire m1 59.3 [expr {$y0 + 26.5}] $ya 0.3
+    via m1 59.3 [expr {$y0 + 26.5}]
     via m1 48.105 $ya
     vwire m2 48.105 $ya $reset_y 0.26
 
@@ -726,14 +726,14 @@ proc bias_eclipse_level {y0} {
     via m1 64.2 $column_y
     hwire m2 57.52 64.2 $column_y
     via m1 65.4 $ya
-    via m1 62.345 $ya
-    hwire m2 62.345 $::eclipse_x $ya
+    via m1 62.595 $ya
+    hwire m2 62.595 $::eclipse_x $ya
     via m2 $::eclipse_x $ya
     lappend ::channel(ECLIPSE) $ya
 
     # SUPPLIES AND TAPS
     ptap_row 47.5 66.0 [expr {$y0 + 27.7}]
-    foreach x {50.0 59.5 65.0} {
+    foreach x {50.0 59.3 65.0} {
         via li $x [expr {$y0 + 27.7}]
     }
     foreach x {50.0 65.0} {
