@@ -39,10 +39,10 @@ xecresetsink ECRESET NLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.12
 * follower and select at a quarter of the pixel's width and current
 xecfollow VDD ECRESET ECFOLLOW VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xecselect ECFOLLOW VDD ECCOLUMN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 62 kOhm at the 1.1 uA of the replica column, with the reset devices, puts ECLIPSE 73 to 91 mV below
-* a dark column line over the corners. The sink is 2.5 um long to balance the two margins, a dark pixel
-* about 5 sigma of the pixel and replica spread clear of the clamp and an eclipsed one about 5 sigma
-* above the top of the linear range at fs, -20 C, passives high.
+* 62 kOhm at the 1 uA of the replica column, with the reset devices, puts ECLIPSE 73 to 91 mV below
+* a dark column line over the corners, about five times the 13 mV sigma of the pixel and replica spread.
+* The sink is 2.5 um long to balance that against the eclipse margin at fs, -20 C, passives high,
+* 38 mV against a sigma of about 7 mV.
 xecoffset1 ECCOLUMN ECMID VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xecoffset2 ECMID ECLIPSE VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xecsink ECLIPSE NLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
