@@ -217,3 +217,43 @@ The plan as revised after the first-cut review was read by hand, against the spe
      - moderate
      - The plan now says that RD steers the sink between COUT and VDD, as built.
      - late_read
+
+Review of the changed circuits
+------------------------------
+
+The circuits as changed for L1 to L3 (the complementary S1, the degenerated source I, the anti-eclipse clamp with its replica) were read by a reviewer who had no part in them, against the specification and the plan. The cases were worked by hand from the kit's model files and by short simulations on the schematic netlists, at the locked corners and at crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At fs, 1.7 V, -20 C with passives high an eclipsed pixel read only 26 mV above the bus at 300 mV of swing, while the eclipse margin has a sigma of about 7.5 mV over 40 seeds, so about 2e-4 of columns would read an eclipsed pixel below the top of the linear range. The gap between a dark column and the clamp level has a sigma of about 13 mV, led by the pixel's own reset device.
+     - moderate
+     - The replica's ECLIPSE sink is 2.5 um long instead of 2 um. The eclipse margin at that crossing rises to 38 mV (about 5 sigma), and a dark column still sits 73 to 91 mV above the clamp level at the locked corners (about 5 sigma). A wider margin on one side takes it from the other.
+     - eclipse at every corner, the dark gap that the eclipse bench prints, and the crossing fs_cold_high in doc/crossings.md
+   * - Q2
+     - The argument that the undegenerated diodes and mirror matter little was wrong for the mirror. A current error of the mirror reaches I scaled by the ratio of gm/I, so the mirror counts about 1.3 times I's own threshold, and it is the largest single term in the alpha table.
+     - minor
+     - The comment on source I now says so. The FPN budget and the fpn rows already carry the mirror's real weight.
+     - fpn and fpn_stretch at five corners; the table of `make alpha`
+   * - Q3
+     - At ff, 1.9 V, 85 C the 8/0.15 S3, off during auto-zero, leaks 30 to 39 nA into D, 3 to 4 % of I, bypassing the degeneration. Its threshold spread adds about 0.14 mV of sigma at the bus there.
+     - minor
+     - No change. FPN at ff_hot over 40 seeds holds under the stretch row with this term in it. A longer S3 would need a wider device to keep the on-resistance that holds PBIAS still at a column read.
+     - fpn and fpn_stretch at ff_hot
+   * - Q4
+     - Each 0.35/100 degeneration resistor spans about 104 um with its heads, more than the 70 um planned for the azstage region.
+     - minor
+     - The three pieces stand in the left margin of the strip beside the sink column.
+     - the DRC and LVS of tulca_core
+   * - Q5
+     - The noise bench still leaves out M, the bus sink and S4 in the read sample (L6).
+     - minor
+     - Open, as L6.
+     - read_noise, once the terms are added
