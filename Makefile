@@ -9,7 +9,7 @@ REGIONS := trimdac
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet crossings alpha clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -77,6 +77,21 @@ signoff:
 # from the run folders of the last signoff run
 datasheet:
 	python3 scripts/plot_datasheet.py build/signoff/tulca
+
+# EVERY ROW AT EACH CORNER, SCHEMATIC AGAINST EXTRACTED
+# The schematic side is simulated here, outside CI. The extracted side is the spec folder of the
+# last whole signoff run in build/signoff/tulca, so run make signoff (or copy CI's build) first
+# and say in EXTRACTED_RUN which run that was.
+CORNER_LIST := tt,ss_cold,ss_hot,ff_hot,sf_cold
+ROW_BENCHES := cds azcodes ramp trim settle wakeup noise power azloop ecloop eclipse
+EXTRACTED_RUN ?= the last make signoff in this tree
+corners:
+	test -s build/signoff/tulca/spec/values.csv || { echo "make: no signoff run in build/signoff/tulca" >&2; exit 1; }
+	signoff sim signoff/tulca.toml $(ROW_BENCHES) --corner $(CORNER_LIST) --schematic --samples 0 -j 4 --out build/corners/schematic
+	signoff sim signoff/tulca.toml fpn --corner $(CORNER_LIST) --schematic --samples 40 -j 4 --out build/corners/schematic_fpn
+	python3 scripts/corner_table.py --schematic build/corners/schematic build/corners/schematic_fpn \
+		--extracted build/signoff/tulca --output doc/corners.md \
+		--runs "Schematic: signoff sim of the row benches at the five locked corners with --schematic, on commit $$(git rev-parse --short HEAD). Extracted: $(EXTRACTED_RUN)."
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI, on the extracted core.
