@@ -29,31 +29,46 @@ The circuits are hand-written SPICE on the SKY130 PDK, the trim search is synthe
 | tulca_busdrv | cells/tulca_busdrv.spice | 24 uA sink steered between COUT and VDD by RD, column-select switch S4 |
 | tulca_bias | cells/tulca_bias.spice | IBIAS diode, PMOS reference branch, column-load gate line, dark replica for the clamp level, power-down switches |
 
-cells/tulca_channel.spice only connects the blocks. rtl/tulca_trim_sar.sv holds the trim search.
+cells/tulca_core.spice connects the six drawn blocks into the core, and cells/tulca_channel.spice joins the pixel, the core and the column line. layout/tulca_core.tcl draws the core as a strip 75 um wide and 662 um tall in Magic (doc/layout.md, doc/layout.png). rtl/tulca_trim_sar.sv holds the trim search.
 
 ## Results
 
-All figures below come from one `signoff run signoff/tulca.toml` on commit 4f295ad (the CI run on a fresh clone), on the schematic netlists, before the core was drawn. FPN is the sigma over 40 fixed mismatch seeds at each corner. The read noise is a .noise estimate, because ngspice has no periodic noise analysis.
+All figures below come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 7c918fb, on the core as extracted from its layout (capacitance only) with the pixel's schematic, at the five locked corners. FPN is the sigma over 40 fixed mismatch seeds. The read noise is a .noise estimate, because ngspice has no periodic noise analysis. doc/corners.md sets every row at each corner against the schematic.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| CDS gain, every corner | 0.5 to 1.0 V/V | 0.705 | 0.694 (ss_hot) | met, schematic |
-| FPN, untrimmed, 40 seeds | 1.5 mV rms max | 0.46 | 0.54 (ss_cold) | met, schematic |
-| FPN stretch goal | 0.5 mV rms max | 0.46 | 0.54 (ss_cold) | missed at ss_cold and ss_hot, stretch |
-| Linear range, INL within 1 % | 300 mV min | 460 | 384 (ss_cold) | met, schematic |
-| Dark error after the trim search | 4 mV max | 0.79 (code 25) | 0.94 (ff_hot) | met, schematic |
-| Settling to 1 mV on 2 pF | 100 ns max | | 77 (ss_hot) | met, schematic |
-| Wake-up to 1 mV | 2 us max | 1.76 | 1.92 (ss_cold) | met, schematic |
-| Read noise at the pixel node, 85 C | 700 uV rms max | 482 | 491 (ff_hot) | met, schematic estimate |
-| Active power | 150 uW max | 92.5 | | met, schematic |
-| AZ loop phase margin | 45 deg min | 120 | 118 (ss_cold) | met, schematic |
-| Eclipse, lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing | 0 mV min | 198 | 49 (ss_cold) | met, schematic (project row) |
+| CDS gain, every corner | 0.5 to 1.0 V/V | 0.700 | 0.689 (ss_hot) | met, extracted |
+| FPN, untrimmed, 40 seeds | 1.5 mV rms max | 0.38 | 0.46 (ss_hot) | met, extracted |
+| FPN stretch goal | 0.5 mV rms max | 0.38 | 0.46 (ss_hot) | met at all five corners, extracted |
+| Linear range, INL within 1 % | 300 mV min | 460 | 384 (ss_cold) | met, extracted |
+| Dark error after the trim search | 4 mV max | 0.66 (code 29) | 1.21 (sf_cold) | met, extracted |
+| Settling to 1 mV on 2 pF | 100 ns max | | 78.5 (ss_hot) | met, extracted |
+| Wake-up to 1 mV | 2 us max | | 1.78 (ss_cold) | met, extracted |
+| Read noise at the pixel node, 85 C | 700 uV rms max | 446 | 457 (ff_hot) | met, extracted estimate |
+| Active power | 150 uW max | 96.6 | | met, extracted |
+| AZ loop phase margin | 45 deg min | 118 | 104 (ss_cold) | met, extracted |
 | Model against transistors | 2 mV max | | | open, the model is not built |
 | Trim-search bench, reset test, route, slack | 0 failures, 0 unknowns, 0 violations, 0 ns | | | open, not built |
 
-The wake-up figure is the time from PD release to the end of the shortest first sample, started at the release, after which the line reads within 1 mV of a line that was never powered down. The wake-up and eclipse figures come from `signoff sim signoff/tulca.toml wakeup --corner ss_cold` (and tt) and `signoff sim signoff/tulca.toml eclipse --corner CORNER` at each corner after the anti-eclipse clamp was added, not from the CI run above. The eclipse row holds a pixel whose photocurrent flows for the whole line at or above the top of the linear range.
+Project rows, from the same run:
 
-signoff/pending lists every row and part that is still open, with its reason.
+| Row | Limit | tt | Worst |
+|---|---|---|---|
+| Clamp current during auto-zero | 0.5 to 2 uA | 0.78 | 0.64 (sf_cold) |
+| Spread of six dark lines after a lit one | 1 mV max | 0.055 | 0.078 (ss_hot) |
+| Worst D - G at the end of auto-zero, codes 0, 32 and 63 | 10 mV max | 0.003 | 0.056 (ss_cold) |
+| Bus step from code 0 to 63 over 63 x VDD/450 | 0.9 min | 1.013 | 1.004 (ff_hot) |
+| COUT drift, second sample held 20 us | -2 to 2 mV | -0.17 | -1.50 (ff_hot) |
+| Eclipse, lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing | 0 mV min | 211 | 60 (ss_cold) |
+| Anti-eclipse clamp loop phase margin | 45 deg min | 68 | 67 (ff_hot) |
+
+The configuration of the drawn core, signoff/tulca_core.toml, passes DRC (KLayout deck and Magic), LVS and its own rows (the core's gain from column to bus, 0.808 to 0.819 V/V, and the smallest step of the extracted DAC, 3.77 to 4.21 mV) at tt, ss_cold and ff_hot, and its planted layout fault is caught by LVS. The whole CI run took 3 min 45 s on 8 cores.
+
+FPN on the extracted core is above the schematic's by 20 to 50 % at every corner (doc/corners.md). Over 100 seeds at tt it is 0.346 mV against 0.286 mV on the schematic, while the device-by-device budget of `make alpha` gives about 0.29 mV on both. Where the rest comes from was not traced.
+
+The wake-up figure is the time from PD release to the end of the shortest first sample, started at the release, after which the line reads within 1 mV of a line that was never powered down. The eclipse row holds a pixel whose photocurrent flows for the whole line at or above the top of the linear range.
+
+doc/crossings.md holds one run of each block's shortest bench at the crossings of the specification's ranges (`make crossings`), all met. signoff/pending lists every row and part that is still open, with its reason.
 
 ## Running
 
@@ -65,15 +80,17 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
     make check
 
-`make layout` draws the core strip with Magic into build/layout/, and the trim DAC alone as the cell of its block. The benches simulate the core as extracted from it. doc/layout.md gives the floor plan and the checks.
+`make layout` draws the core strip with Magic into build/layout/, and the trim DAC alone as the cell of its block. The benches simulate the core as extracted from it. doc/layout.md gives the floor plan and the checks, and `make layout-plot` redraws doc/layout.png.
 
 `make datasheet` redraws the plots in doc/ from the last sign-off run (it needs matplotlib).
 
-`make alpha` measures alpha and the device-by-device FPN budget at tt and ss_cold and writes doc/alpha.md. It runs one dark line for each device of the channel and takes about 6 minutes on two cores.
+`make corners` simulates every row bench on the schematic and writes doc/corners.md against the extracted figures of the last `make signoff`. `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md.
+
+`make alpha` measures alpha and the device-by-device FPN budget at tt and ss_cold and writes doc/alpha.md. It runs one dark line for each device of the channel and takes about 10 minutes on two cores.
 
 ## Tools
 
 - `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay on signoff/pending the run ends SIGNOFF OPEN.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 and Yosys with read_slang, as installed on the machine.
 - The SKY130 PDK under $PDK_ROOT (sky130A) and Magic 8.3, as installed on the machine.
-- Python 3.11 with the standard library for the measurement scripts and tests, and matplotlib for the plots only.
+- Python 3.11 with the standard library for the measurement scripts and tests, and matplotlib for the plots only. The layout picture uses the klayout module of $PYTHON_EXE.
