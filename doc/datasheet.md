@@ -2,7 +2,7 @@
 
 TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 24 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes.
 
-All figures in this sheet come from the schematic netlists, in the `signoff run signoff/tulca.toml` of the CI run on a fresh clone of commit 4f295ad unless a row names another run. They predate the drawn core, which the benches now simulate as extracted (doc/layout.md).
+All figures in this sheet come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 7c918fb unless a row names another run. That run simulates the core as extracted from its layout (capacitance only, doc/layout.md) with the pixel's schematic. doc/corners.md sets every row at each corner against the schematic.
 
 ## Pins
 
@@ -43,41 +43,47 @@ Each line is a frame reset, integration, the first (signal) sample, a pixel rese
 | second sample | 1.5 us | SEL, RD |
 | column read | 100 ns | SEL, RD, COL |
 
-COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before COL falls. The sink stays on COUT only while RD is high, so during the first sample only the 1 uA of source I flows into the DAC (1.00 uA at tt, the project row clamp_current).
+COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before COL falls. The sink stays on COUT only while RD is high, so during the first sample only the current of source I flows into the DAC (0.78 uA at tt and 0.64 to 0.97 uA over the corners, the project row clamp_current).
 
 ## Performance
 
-| Quantity | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|
-| CDS gain (V/V) | 0.705 | 0.701 | 0.694 | 0.703 | 0.5 to 1.0 |
-| FPN, untrimmed, 40 seeds (mV rms) | 0.46 | 0.54 | 0.52 | 0.44 | 1.5 (stretch 0.5) |
-| Linear range, INL within 1 % (mV) | 460 | 384 | 404 | 529 | 300 min |
-| Dark error after trim (mV) | 0.79 | 0.78 | 0.51 | 0.94 | 4 |
-| Trim code chosen | 25 | 29 | 35 | 22 | |
-| Settling to 1 mV on 2 pF (ns) | | 66 | 77 | | 100 |
-| Wake-up to 1 mV (us) | 1.76 | 1.92 | | | 2 |
-| Read noise at 85 C, estimate (uV rms) | 482 | 479 | 479 | 491 | 700 |
-| Active power (uW) | 97.0 | | | | 150 |
-| AZ loop phase margin (deg) | 120 | 118 | 121 | 120 | 45 min |
-| Dark spread of six lines after a lit one (mV) | 0.06 | 0.06 | 0.07 | 0.07 | 1 (project) |
-| COUT drift, second sample held 20 us (mV) | -0.12 | -0.09 | -1.07 | -1.44 | 2 (project) |
-| Eclipse: lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing (mV) | 198 | 49 | 140 | 354 | 0 min (project) |
+| Quantity | tt | ss_cold | ss_hot | ff_hot | sf_cold | Limit |
+|---|---|---|---|---|---|---|
+| CDS gain (V/V) | 0.700 | 0.698 | 0.689 | 0.698 | 0.706 | 0.5 to 1.0 |
+| FPN, untrimmed, 40 seeds (mV rms) | 0.38 | 0.44 | 0.46 | 0.38 | 0.36 | 1.5 (stretch 0.5) |
+| Linear range, INL within 1 % (mV) | 460 | 384 | 404 | 529 | 420 | 300 min |
+| Dark error after trim (mV) | 0.66 | 0.70 | 0.33 | 0.20 | 1.21 | 4 |
+| Trim code chosen | 29 | 36 | 40 | 23 | 36 | |
+| Settling to 1 mV on 2 pF (ns) | | 69.2 | 78.5 | | | 100 |
+| Wake-up to 1 mV (us) | | 1.78 | | | | 2 |
+| Read noise at 85 C, estimate (uV rms) | 446 | 437 | 437 | 457 | 436 | 700 |
+| Active power (uW) | 96.6 | | | | | 150 |
+| AZ loop phase margin (deg) | 118 | 104 | 116 | 122 | 117 | 45 min |
+| Clamp current during auto-zero (uA) | 0.78 | 0.65 | 0.78 | 0.97 | 0.64 | 0.5 to 2 (project) |
+| Dark spread of six lines after a lit one (mV) | 0.055 | 0.053 | 0.078 | 0.063 | 0.053 | 1 (project) |
+| Worst D - G at the end of auto-zero, codes 0, 32, 63 (mV) | 0.003 | 0.056 | 0.029 | 0.001 | 0.046 | 10 (project) |
+| Bus step, code 0 to 63, over 63 x VDD/450 | 1.013 | 1.025 | 1.023 | 1.004 | 1.012 | 0.9 min (project) |
+| COUT drift, second sample held 20 us (mV) | -0.17 | -0.13 | -1.11 | -1.50 | -0.14 | 2 (project) |
+| Eclipse: lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing (mV) | 211 | 60 | 156 | 368 | 155 | 0 min (project) |
+| Anti-eclipse clamp loop phase margin (deg) | 68 | 69 | 71 | 67 | 74 | 45 min (project) |
 
-The wake-up, power, dark-spread, COUT-drift and eclipse rows come from `signoff sim signoff/tulca.toml BENCH --corner CORNER` on the schematic after the anti-eclipse clamp and the 1 ns step through the column read were added, and the other rows from the CI run. The earlier dark spreads of 0.17 to 0.24 mV were mostly numerical error of a 20 ns step.
+The CI run holds settling, wake-up and active power only at the corners that their rows name. At the others, and on the schematic, see doc/corners.md.
 
-The linear ranges at ss_hot and ff_hot end at the last point of the ramp, so the true range is at least that. At ss_cold the column sink leaves saturation beyond about 380 mV of swing.
+FPN on the extracted core is 20 to 50 % above the schematic's at every corner. Over 100 seeds at tt it is 0.346 mV on the extracted core and 0.286 mV on the schematic (`signoff sim signoff/tulca.toml fpn --corner tt --samples 100`, with and without --schematic, on commit 7c918fb), while the device-by-device budget (doc/alpha.md) gives about 0.29 mV on both netlists. The rest has not been traced. Alpha, the share of a threshold shift of source I that reaches the bus, is 0.174 at tt and 0.176 at ss_cold on the schematic (doc/alpha.md), against 0.48 and 0.53 before source I was degenerated.
+
+The linear ranges at tt, ss_hot, ff_hot and sf_cold end at the last point of the ramp, so the true range is at least that. At ss_cold the column sink leaves saturation beyond about 380 mV of swing.
 
 ![Bus output against pixel swing, and its deviation from a straight line fitted from 0 to 300 mV](transfer.png)
 
 ![Dark output over 40 mismatch seeds at each corner, code 32](fpn.png)
 
-Both plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of the CI run on commit 325588b, whose figures equal those of 4f295ad.
+Both plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of the CI run of commit 7c918fb.
 
 ## Anti-eclipse clamp
 
-In an array the photocurrent flows for the whole line. A strong one discharges the pixel again between the pixel reset and the second sample, so without a clamp both samples sit at the floor and a very bright pixel reads as dark. While RD is high, a small amplifier in tulca_colload compares the column line with ECLIPSE and, when the column falls below it, drives a low-threshold follower that holds the column there. ECLIPSE comes from a dark replica in tulca_bias: four copies of the pixel's reset device at twice its current density, a quarter-size follower and select, and 62 kOhm of poly that carries the replica's 1.2 uA, all on sinks from the column-load gate line. It lies 95 to 107 mV below the dark column over the five corners.
+In an array the photocurrent flows for the whole line. A strong one discharges the pixel again between the pixel reset and the second sample, so without a clamp both samples sit at the floor and a very bright pixel reads as dark. While RD is high, a small amplifier in tulca_colload compares the column line with ECLIPSE and, when the column falls below it, drives a low-threshold follower that holds the column there. ECLIPSE comes from a dark replica in tulca_bias: four copies of the pixel's reset device at twice its current density, a quarter-size follower and select, and 62 kOhm of poly that carries the replica's 1 uA, all on sinks from the column-load gate line. It lies 73 to 91 mV below the dark column line in the second sample over the five corners, about five times the 13 mV sigma of the pixel's reset level and the replica together, and an eclipsed pixel keeps 38 mV above the top of the linear range at fs, 1.7 V, -20 C with passives high, about five times its own sigma (doc/design_review.rst, Q1).
 
-An overexposed pixel then reads the clamp level against a floored first sample. This does not reach the output of a saturated pixel, but it stays above the bus at 300 mV of swing, the top of the specified linear range, for 0.1 to 10 uA at every corner (table above, eclipse row). At the dark level the amplifier holds the follower's gate within 25 mV of VSS, so the clamp takes under 1 fA from a valid pixel. Adding it moved the dark and lit lines of the cds, fpn, ramp and settle benches by 0.06 mV or less. The clamp loop has a phase margin of 67 to 73 degrees at 3.3 to 4.4 MHz when engaged (loop broken at the follower gate, 1 uA through the whole line, five corners). PD pulls the follower's gate to VSS and, through PBIAS and the column-load gate line, cuts the amplifier and the replica. They add 4.5 uW in the read state.
+An overexposed pixel then reads the clamp level against a floored first sample. This does not reach the output of a saturated pixel, but it stays above the bus at 300 mV of swing, the top of the specified linear range, for 0.1 to 10 uA at every corner (table above, eclipse row). At the dark level the amplifier holds the follower's gate within 25 mV of VSS, so the clamp takes under 1 fA from a valid pixel. Adding it moved the dark and lit lines of the cds, fpn, ramp and settle benches by 0.06 mV or less. The clamp loop has a phase margin of 67 to 74 degrees when engaged (the ecloop bench breaks the loop at the follower gate with the pixel node at VSS, five corners). PD pulls the follower's gate to VSS and, through PBIAS and the column-load gate line, cuts the amplifier and the replica. They add 4.5 uW in the read state.
 
 ## Trim at wafer test
 
@@ -92,11 +98,11 @@ The dark output is set once per die by a 6-bit successive-approximation search (
 | code[5:0] | output | trial code, then the held result, to T5..T0 |
 | done | output | high after the sixth answer |
 
-The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no load, and the window runs from 0.42 to 0.67 V at tt (trim DAC block bench, `signoff sim signoff/tulca.toml trimdac --corner tt`, schematic). The trim runs chose codes 22 to 35 over the four corners, at least 22 codes from either end.
+The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no load, and the window runs from 0.42 to 0.67 V at tt (trim DAC block bench, `signoff sim signoff/tulca.toml trimdac --corner tt`, schematic). The trim runs chose codes 23 to 40 over the five corners, at least 23 codes from either end.
 
 ## Power down
 
-With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 9 nA at tt and 0.17 uA at ff_hot, where it comes from was not traced (power bench, tt in the CI run, ff_hot from `signoff sim signoff/tulca.toml power --corner ff_hot` on commit 4f295ad). A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.92 us at ss_cold). It is set by NBIAS, which is kicked by about 0.1 V when the bus sink restarts and takes 1.3 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md).
+With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot on the schematic, where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated.
 
 ## Read noise
 
@@ -104,7 +110,6 @@ ngspice has no periodic noise analysis, so the read noise is an estimate from .n
 
 ## Not done yet
 
-- The figures of this sheet are still those of the schematic. doc/layout.md compares each bench at tt on the extracted core with the schematic, but the whole sign-off run has not been repeated on the extraction.
 - The real-number model and its agreement with the transistors.
 - The trim search's own bench, reset test and routed flow.
-- The runs of each block's shortest bench at the crossings of the ranges are recorded in doc/crossings.md (`make crossings`). They must be run again once S1 conducts at sf_cold.
+- The read-noise estimate does not include M, the bus sink and S4 in the read sample.
