@@ -46,7 +46,7 @@ A gate row at x 48 to 59, y 540 to 556, holds the PD inverter, the NLOAD pull-do
 
 ## Anti-eclipse level
 
-The dark replica of the bias block is drawn at x 47.3 to 66, y 466 to 504, with its own VSS rail (y 466.5) and VDD rail (y 476.5). The reset sink (0.42/10.5), lying along x, and the ECLIPSE sink (2/2) form the bottom row, with their gates on NLOAD at y 468.6. Above them are the four reset copies at 1.6 um pitch, the follower and the select device. The two 0.35 x 30 um offset resistors stand at x 64.2 and 65.4.
+The dark replica of the bias block is drawn at x 47.3 to 66, y 466 to 504, with its own VSS rail (y 466.5) and VDD rail (y 476.5). The reset sink (0.42/10.5), lying along x, and the ECLIPSE sink (2/2.5) form the bottom row, with their gates on NLOAD at y 468.6. Above them are the four reset copies at 1.6 um pitch, the follower and the select device. The two 0.35 x 30 um offset resistors stand at x 64.2 and 65.4.
 
 ## M stage
 

@@ -15,3 +15,7 @@ A plain low-threshold follower on the column, its gate set so that it holds the 
 ## Fixed seeds after adding devices
 
 The new devices sit in tulca_colload, which is expanded first, so every mismatch draw after them moved to another device. The fpn bench at seed 1 moved by 0.85 to 0.92 mV at tt, ss_cold and ff_hot for that reason alone. With the clamp present in both runs and only the follower's source moved off the column, the same seeds moved by 0.0002 mV or less.
+
+## Later change
+
+The ECLIPSE sink of the replica was later made 2.5 um long instead of 2 um, which puts ECLIPSE 73 to 91 mV below the dark column line in the second sample and gives an eclipsed pixel 38 mV above the top of the linear range at fs, 1.7 V, -20 C with passives high instead of 26 mV (`signoff sim crossings/tulca.toml eclipse --corner CORNER`, extracted core). The reason is finding Q1 of doc/design_review.rst.
