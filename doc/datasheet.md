@@ -81,7 +81,7 @@ Both plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the ru
 
 ## Anti-eclipse clamp
 
-In an array the photocurrent flows for the whole line. A strong one discharges the pixel again between the pixel reset and the second sample, so without a clamp both samples sit at the floor and a very bright pixel reads as dark. While RD is high, a small amplifier in tulca_colload compares the column line with ECLIPSE and, when the column falls below it, drives a low-threshold follower that holds the column there. ECLIPSE comes from a dark replica in tulca_bias: four copies of the pixel's reset device at twice its current density, a quarter-size follower and select, and 62 kOhm of poly that carries the replica's 1 uA, all on sinks from the column-load gate line. It lies 73 to 91 mV below the dark column line in the second sample over the five corners, about five times the 13 mV sigma of the pixel's reset level and the replica together, and an eclipsed pixel keeps 38 mV above the top of the linear range at fs, 1.7 V, -20 C with passives high, about five times its own sigma (doc/design_review.rst, Q1).
+In an array the photocurrent flows for the whole line. A strong one discharges the pixel again between the pixel reset and the second sample, so without a clamp both samples sit at the floor and a very bright pixel reads as dark. While RD is high, a small amplifier in tulca_colload compares the column line with ECLIPSE and, when the column falls below it, drives a low-threshold follower that holds the column there. ECLIPSE comes from a dark replica in tulca_bias: four copies of the pixel's reset device at twice its current density, a quarter-size follower and select, and 62 kOhm of poly that carries the replica's 1 uA, all on sinks from the column-load gate line. It lies 73 to 91 mV below the dark column line in the second sample over the five corners, about five times the 13 mV sigma of the pixel's reset level and the replica together, and an eclipsed pixel keeps 38 mV above the top of the linear range at fs, 1.7 V, -20 C with passives high, about five times its own sigma (design review, finding Q1).
 
 An overexposed pixel then reads the clamp level against a floored first sample. This does not reach the output of a saturated pixel, but it stays above the bus at 300 mV of swing, the top of the specified linear range, for 0.1 to 10 uA at every corner (table above, eclipse row). At the dark level the amplifier holds the follower's gate within 25 mV of VSS, so the clamp takes under 1 fA from a valid pixel. Adding it moved the dark and lit lines of the cds, fpn, ramp and settle benches by 0.06 mV or less. The clamp loop has a phase margin of 67 to 74 degrees when engaged (the ecloop bench breaks the loop at the follower gate with the pixel node at VSS, five corners). PD pulls the follower's gate to VSS and, through PBIAS and the column-load gate line, cuts the amplifier and the replica. They add 4.5 uW in the read state.
 

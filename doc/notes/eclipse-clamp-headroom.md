@@ -18,4 +18,4 @@ The new devices sit in tulca_colload, which is expanded first, so every mismatch
 
 ## Later change
 
-The ECLIPSE sink of the replica was later made 2.5 um long instead of 2 um, which puts ECLIPSE 73 to 91 mV below the dark column line in the second sample and gives an eclipsed pixel 38 mV above the top of the linear range at fs, 1.7 V, -20 C with passives high instead of 26 mV (`signoff sim crossings/tulca.toml eclipse --corner CORNER`, extracted core). The reason is finding Q1 of doc/design_review.rst.
+The ECLIPSE sink of the replica was later made 2.5 um long instead of 2 um, which puts ECLIPSE 73 to 91 mV below the dark column line in the second sample and gives an eclipsed pixel 38 mV above the top of the linear range at fs, 1.7 V, -20 C with passives high instead of 26 mV (`signoff sim crossings/tulca.toml eclipse --corner CORNER`, extracted core). The reason is finding Q1 of the design review.
