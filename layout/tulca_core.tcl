@@ -170,6 +170,18 @@ proc pieces {cell prefix count} {
     return [list $generator [list w $w l $l m 1 nx 1 guard 0] $half [list [expr {$half + 0.055}] [expr {$half + 2.1}]]]
 }
 
+# Upright pieces side by side, joined alternately at the bottom and the top.
+proc resistor_chain {prefix generator piece count x0 pitch y reach head} {
+    for {set i 0} {$i < $count} {incr i} {
+        device $prefix$i $generator [expr {$x0 + $pitch * $i}] $y $piece
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set sign [expr {$i % 2 ? 1 : -1}]
+        set x [expr {$x0 + $pitch * $i}]
+        rect m1 [expr {$x - $reach}] [expr {$y + $sign * [lindex $head 0]}] [expr {$x + $pitch + $reach}] [expr {$y + $sign * [lindex $head 1]}]
+    }
+}
+
 proc trimdac {y0} {
     set xs $::dac_string_x
     set x_last [dac_column 6]
@@ -255,14 +267,7 @@ proc trimdac {y0} {
     # Five long pieces from TAP0 down to VSS, joined alternately at the bottom and the top.
     lassign [pieces tulca_trimdac bottom 5] generator piece half head_b
     set yb [expr {$y0 + 13.0 + $half + 2.16}]
-    for {set i 0} {$i < 5} {incr i} {
-        device xbottom$i $generator [expr {38.0 + 6.3 * $i}] $yb $piece
-    }
-    for {set i 0} {$i < 4} {incr i} {
-        set sign [expr {$i % 2 ? 1 : -1}]
-        set x [expr {38.0 + 6.3 * $i}]
-        rect m1 [expr {$x - 2.845}] [expr {$yb + $sign * [lindex $head_b 0]}] [expr {$x + 6.3 + 2.845}] [expr {$yb + $sign * [lindex $head_b 1]}]
-    }
+    resistor_chain xbottom $generator $piece 5 38.0 6.3 $yb 2.845 $head_b
     set tap0 [dac_tap_y $y0 0]
     set entry [expr {$yb + $half + 1.0}]
     hwire m2 [expr {[dac_column 1] + 0.22}] 36.15 $tap0
@@ -276,14 +281,7 @@ proc trimdac {y0} {
     set tap64 [dac_tap_y $y0 64]
     lassign [pieces tulca_trimdac top 8] generator piece half head_t
     set yt [expr {$tap64 - $half - 1.075}]
-    for {set i 0} {$i < 8} {incr i} {
-        device xtop$i $generator [expr {38.0 + 3.45 * $i}] $yt $piece
-    }
-    for {set i 0} {$i < 7} {incr i} {
-        set sign [expr {$i % 2 ? 1 : -1}]
-        set x [expr {38.0 + 3.45 * $i}]
-        rect m1 [expr {$x - 1.405}] [expr {$yt + $sign * [lindex $head_t 0]}] [expr {$x + 3.45 + 1.405}] [expr {$yt + $sign * [lindex $head_t 1]}]
-    }
+    resistor_chain xtop $generator $piece 8 38.0 3.45 $yt 1.405 $head_t
     hwire m2 [expr {([lindex $left 0] + [lindex $left 1]) / 2}] 62.15 $tap64
     via m1 62.15 $tap64
 
