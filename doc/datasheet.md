@@ -83,7 +83,7 @@ Both plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the ru
 
 In an array the photocurrent flows for the whole line. A strong one discharges the pixel again between the pixel reset and the second sample, so without a clamp both samples sit at the floor and a very bright pixel reads as dark. While RD is high, a small amplifier in tulca_colload compares the column line with ECLIPSE and, when the column falls below it, drives a low-threshold follower that holds the column there. ECLIPSE comes from a dark replica in tulca_bias: four copies of the pixel's reset device at twice its current density, a quarter-size follower and select, and 62 kOhm of poly that carries the replica's 1 uA, all on sinks from the column-load gate line. It lies 73 to 91 mV below the dark column line in the second sample over the five corners, about five times the 13 mV sigma of the pixel's reset level and the replica together, and an eclipsed pixel keeps 38 mV above the top of the linear range at fs, 1.7 V, -20 C with passives high, about five times its own sigma (design review, finding Q1).
 
-An overexposed pixel then reads the clamp level against a floored first sample. This does not reach the output of a saturated pixel, but it stays above the bus at 300 mV of swing, the top of the specified linear range, for 0.1 to 10 uA at every corner (table above, eclipse row). At the dark level the amplifier holds the follower's gate within 25 mV of VSS, so the clamp takes under 1 fA from a valid pixel. Adding it moved the dark and lit lines of the cds, fpn, ramp and settle benches by 0.06 mV or less. The clamp loop has a phase margin of 67 to 74 degrees when engaged (the ecloop bench breaks the loop at the follower gate with the pixel node at VSS, five corners). PD pulls the follower's gate to VSS and, through PBIAS and the column-load gate line, cuts the amplifier and the replica. They add 4.5 uW in the read state.
+An overexposed pixel then reads the clamp level against a floored first sample. This does not reach the output of a saturated pixel, but it stays above the bus at 300 mV of swing, the top of the specified linear range, for 0.1 to 10 uA at every corner (table above, eclipse row). At the dark level the amplifier holds the follower's gate within 37 mV of VSS over the five corners, about 0.4 V below the column line, so the follower is off for a valid pixel (the cds bench with ECOUT read through the second sample of its first line, extracted core, on commit 541492b). Adding the clamp moved the dark and lit lines of the cds, fpn, ramp and settle benches by 0.06 mV or less (those benches at tt, ss_cold and ff_hot before and after, schematic, before the ECLIPSE sink was lengthened). The clamp loop has a phase margin of 67 to 74 degrees when engaged (the ecloop bench breaks the loop at the follower gate with the pixel node at VSS, five corners). PD pulls the follower's gate to VSS and, through PBIAS and the column-load gate line, cuts the amplifier and the replica. They add 4.5 uW in the read state.
 
 ## Trim at wafer test
 
@@ -102,7 +102,7 @@ The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no l
 
 ## Power down
 
-With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot on the schematic, where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated.
+With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot (`signoff sim signoff/tulca.toml power --corner ff_hot` on the schematic before the core was drawn), where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated (short simulations of the design review on the schematic).
 
 ## Read noise
 
