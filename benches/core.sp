@@ -11,13 +11,15 @@ vvdd VDD 0 {vdd}
 iibias VDD IBIAS {ibias}
 ribias VDD IBIAS 50meg
 cibias IBIAS 0 0.2p
-vpd PD 0 0
-vt0 T0 0 0
-vt1 T1 0 0
-vt2 T2 0 0
-vt3 T3 0 0
-vt4 T4 0 0
-vt5 T5 0 {vdd}
+vpd pd_drive 0 0
+rpd pd_drive PD 1k
+vt5_drive t5_drive 0 {vdd}
+rt0 0 T0 1k
+rt1 0 T1 1k
+rt2 0 T2 1k
+rt3 0 T3 1k
+rt4 0 T4 1k
+rt5 t5_drive T5 1k
 
 xcore VDD 0 IBIAS PD az clp rd col T0 T1 T2 T3 T4 T5 bus COLUMN tulca_core
 * the array's column line and the shared bus (wire estimates)
