@@ -150,8 +150,8 @@ The first cut was reviewed by simulation on the schematic netlists, at the four 
    * - L6
      - The read-noise estimate leaves out M, the bus sink and S4 in the read sample (about 128 uV at the pixel node).
      - moderate
-     - Open. The noise bench does not include them yet.
-     - read_noise, once the terms are added
+     - The noise bench adds the noise at the bus in the column read, with G held at its auto-zero level, referred through the gain from the pixel to the bus. It is about 100 uV at every corner.
+     - read_noise
    * - L7
      - A 20 ns maximum step puts about -1.6 mV of numerical error on a bus read after a 0.34 V step.
      - moderate
@@ -255,5 +255,5 @@ The circuits as changed for L1 to L3 (the complementary S1, the degenerated sour
    * - Q5
      - The noise bench still leaves out M, the bus sink and S4 in the read sample (L6).
      - minor
-     - Open, as L6.
-     - read_noise, once the terms are added
+     - As L6.
+     - read_noise

@@ -44,7 +44,7 @@ All figures below come from the `signoff run signoff/tulca.toml` inside .ci/run 
 | Dark error after the trim search | 4 mV max | 0.66 (code 29) | 1.21 (sf_cold) | met, extracted |
 | Settling to 1 mV on 2 pF | 100 ns max | | 78.5 (ss_hot) | met, extracted |
 | Wake-up to 1 mV | 2 us max | | 1.78 (ss_cold) | met, extracted |
-| Read noise at the pixel node, 85 C | 700 uV rms max | 446 | 457 (ff_hot) | met, extracted estimate |
+| Read noise at the pixel node, 85 C | 700 uV rms max | 457 | 469 (ff_hot) | met, extracted estimate, with the read term (signoff sim of the noise bench on commit 574ad4c) |
 | Active power | 150 uW max | 96.6 | | met, extracted |
 | AZ loop phase margin | 45 deg min | 118 | 104 (ss_cold) | met, extracted |
 | Model against transistors | 2 mV max | | | open, the model is not built |

@@ -56,7 +56,7 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 | Trim code chosen | 29 | 36 | 40 | 23 | 36 | |
 | Settling to 1 mV on 2 pF (ns) | | 69.2 | 78.5 | | | 100 |
 | Wake-up to 1 mV (us) | | 1.78 | | | | 2 |
-| Read noise at 85 C, estimate (uV rms) | 446 | 437 | 437 | 457 | 436 | 700 |
+| Read noise at 85 C, estimate, runs of commit 574ad4c (uV rms) | 457 | 448 | 448 | 469 | 447 | 700 |
 | Active power (uW) | 96.6 | | | | | 150 |
 | AZ loop phase margin (deg) | 118 | 104 | 116 | 122 | 117 | 45 min |
 | Clamp current during auto-zero (uA) | 0.78 | 0.65 | 0.78 | 0.97 | 0.64 | 0.5 to 2 (project) |
@@ -106,10 +106,27 @@ With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the colum
 
 ## Read noise
 
-ngspice has no periodic noise analysis, so the read noise is an estimate from .noise at 85 C. It adds the kT/C of two uncorrelated resets of the pixel node, the noise sampled on CH at the end of auto-zero (G against VS, which holds the switch kT/C, the loop and the DAC), and the noise at VS in the second sample, each referred to the pixel node through the gain from the pixel to VS. The band runs from 10 kHz, below which the double sampling removes the noise, to 10 GHz. The noise of M and of the bus sink in the read sample is not included.
+ngspice has no periodic noise analysis, so the read noise is an estimate from .noise at 85 C. It adds four uncorrelated terms, each referred to the pixel node:
+
+- the kT/C of the two resets of the pixel node,
+- the noise sampled on CH at the end of auto-zero (G against VS, which holds the switch kT/C, the loop and the DAC), through the gain from the pixel to VS,
+- the noise of the pixel follower and the buffer at VS in the second sample, through the same gain,
+- the noise at BUS in the column read from M, the bus sink with its NBIAS mirror, and S4, through the gain from the pixel to the bus.
+
+The band runs from 10 kHz, below which the double sampling removes the noise, to 10 GHz, so the last term is integrated over the whole bus bandwidth. For that term G is held at its auto-zero level through 10 MOhm and 1 uF, which keeps the DC point of the read and keeps the chain's noise out of it. The read term is about 100 uV at every corner. M gives about 51 uV at the bus, the twelve sink units 37 uV, S4 19 uV and the IBIAS diode 16 uV, out of 68 uV at tt.
+
+| Term (uV rms) | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| Two resets | 214 | 200 | 200 | 229 | 204 |
+| Hold, sampled on CH | 142 | 136 | 136 | 149 | 135 |
+| Chain at VS | 365 | 363 | 363 | 368 | 361 |
+| Read, at the bus | 99.7 | 99.7 | 99.7 | 100.1 | 99.6 |
+| Total | 457 | 448 | 448 | 469 | 447 |
+| Gain, pixel to bus (V/V) | 0.686 | 0.676 | 0.676 | 0.691 | 0.684 |
+
+These figures, and the read-noise row of the performance table, come from `signoff sim signoff/tulca.toml noise --corner CORNER` at each corner on commit 574ad4c, on the extracted core with the pixel's schematic. ss_cold and ss_hot agree because the row runs both at 85 C and the same supply.
 
 ## Not done yet
 
 - The real-number model and its agreement with the transistors.
 - The trim search's own bench, reset test and routed flow.
-- The read-noise estimate does not include M, the bus sink and S4 in the read sample.
