@@ -2,7 +2,9 @@
 * Supply, bias, power down and trim code around the channel, with the bus load.
 .param vdd=1.8
 
-vvdd VDD 0 {vdd}
+* supply step of vstep at tstep, 2 ns edge, for the supply bench; none by default
+.param vstep=0 tstep=1
+vvdd VDD 0 PWL(0 {vdd} {tstep} {vdd} {tstep+2n} {vdd+vstep})
 
 * bias bank output: 2 uA with 50 MOhm and 0.2 pF, on a supply of its own
 * so that the channel's current can be told apart
