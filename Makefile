@@ -9,7 +9,7 @@ REGIONS := trimdac
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha supply clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -106,6 +106,12 @@ crossings:
 alpha:
 	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --schematic --out build/alpha
 	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
+
+# SUPPLY AND TEMPERATURE
+# The supply bench at the five locked corners on the extracted core, outside CI. Writes doc/supply.md.
+supply:
+	$(MAKE) --no-print-directory layout
+	python3 scripts/supply.py
 
 check:
 	$(MAKE) --no-print-directory test
