@@ -19,6 +19,8 @@ iphoto PIX 0 PWL(0 0 1010n 0 1012n {iphoto} 2010n {iphoto} 2012n 0)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save bus
 alterparam tcolumn=1u
 let edge = 6.56u
@@ -35,6 +37,21 @@ let settle_fall_ns = 1e9 * (vecmax(outside * time) - edge)
 print settle_fall_ns
 set fall = "$&settle_fall_ns"
 
+* waveform from 20 ns before the edge to 180 ns after, in a plot of its own for wrdata
+let first = mean(time lt edge - 20n) * length(time)
+let last = mean(time le edge + 180n) * length(time) - 1
+let time_ns = 1e9 * (time[first, last] - edge)
+let bus_v = v(bus)[first, last]
+let error_mv = 1000 * (bus_v - final_fall)
+set transient = $curplot
+setplot new
+let time_ns = {$transient}.time_ns
+let bus_v = {$transient}.bus_v
+let error_mv = {$transient}.error_mv
+setscale time_ns
+wrdata settle_fall.dat bus_v error_mv
+setplot $transient
+
 * RISING: column at 450 mV swing after a low dark one
 alterparam busstart=0.25
 alterparam iphoto=90n
@@ -45,6 +62,20 @@ let window = (time ge edge) * (time le 7.55u)
 let outside = window * (abs(v(bus) - final_rise) gt 1m)
 let settle_rise_ns = 1e9 * (vecmax(outside * time) - edge)
 print settle_rise_ns
+
+let first = mean(time lt edge - 20n) * length(time)
+let last = mean(time le edge + 180n) * length(time) - 1
+let time_ns = 1e9 * (time[first, last] - edge)
+let bus_v = v(bus)[first, last]
+let error_mv = 1000 * (bus_v - final_rise)
+set transient = $curplot
+setplot new
+let time_ns = {$transient}.time_ns
+let bus_v = {$transient}.bus_v
+let error_mv = {$transient}.error_mv
+setscale time_ns
+wrdata settle_rise.dat bus_v error_mv
+setplot $transient
 
 let settle_ns = $fall
 if settle_rise_ns > settle_ns

@@ -6,6 +6,8 @@ TULCA wake-up bench: PD released as the first sample of a dark line starts, for 
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save bus xchannel.xcore.vclamp xchannel.xcore.pbias xchannel.xcore.nbias
 
 * Vectors made before the first analysis live in the constants plot and survive every run.
@@ -106,6 +108,33 @@ end
 let first_sample_us = shortest * 1e6
 print wake_us first_sample_us
 
+* READ ERROR AGAINST WAKE-UP TIME
+* every first sample that was run, for wrdata, with the refined ones only when they ran
+let runs = count
+if shortest >= 0.2u
+  let runs = count + 4
+end
+let wake_axis_us = vector(runs)
+let error_points_mv = vector(runs)
+let k = 0
+while k < count
+  let wake_axis_us[k] = (coarse[k] + 20n) * 1e6
+  let error_points_mv[k] = coarse_errors[k]
+  let k = k + 1
+end
+while k < runs
+  let wake_axis_us[k] = (refined[k - count] + 20n) * 1e6
+  let error_points_mv[k] = refined_errors[k - count]
+  let k = k + 1
+end
+set transient = $curplot
+setplot new
+let wake_axis_us = {$transient}.wake_axis_us
+let read_error_mv = {$transient}.error_points_mv
+setscale wake_axis_us
+wrdata wakeup_errors.dat read_error_mv
+setplot $transient
+
 * BIAS RECOVERY
 * PD released at 2.01 us with the clocks idle. Each net's recovery time ends when it last
 * leaves 1 mV of its value at 7 us.
@@ -129,5 +158,22 @@ let vclamp_us = (recovery[0] - release) * 1e6
 let pbias_us = (recovery[1] - release) * 1e6
 let nbias_us = (recovery[2] - release) * 1e6
 print vclamp_us pbias_us nbias_us
+
+* bias nets from 0.1 us before PD release to the end, against their value at 7 us
+let first = mean(time lt release - 0.1u) * length(time)
+let last = length(time) - 1
+let after_release_us = 1e6 * (time[first, last] - release)
+let vclamp_mv = 1000 * (v(xchannel.xcore.vclamp)[first, last] - vclamp_final)
+let pbias_mv = 1000 * (v(xchannel.xcore.pbias)[first, last] - pbias_final)
+let nbias_mv = 1000 * (v(xchannel.xcore.nbias)[first, last] - nbias_final)
+set transient = $curplot
+setplot new
+let after_release_us = {$transient}.after_release_us
+let vclamp_mv = {$transient}.vclamp_mv
+let pbias_mv = {$transient}.pbias_mv
+let nbias_mv = {$transient}.nbias_mv
+setscale after_release_us
+wrdata wakeup_bias.dat vclamp_mv pbias_mv nbias_mv
+setplot $transient
 .endc
 .end
