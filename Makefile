@@ -74,9 +74,11 @@ signoff:
 	exit $$status
 
 # DATASHEET PLOTS
-# from the run folders of the last signoff run
+# from the run folders of the last signoff run, or of DATASHEET_RUN, with a Python that has matplotlib
+DATASHEET_RUN ?= build/signoff/tulca
+PLOT_PYTHON ?= python3
 datasheet:
-	python3 scripts/plot_datasheet.py build/signoff/tulca
+	$(PLOT_PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUN)
 
 # EVERY ROW AT EACH CORNER, SCHEMATIC AGAINST EXTRACTED
 # The schematic side is simulated here, outside CI. The extracted side is the spec folder of the
