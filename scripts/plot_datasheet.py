@@ -50,12 +50,13 @@ def fpn(darks, out):
 
 def settling(settle, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for corner, runs in settle.items():
-        for edge in ("fall", "rise"):
+    for number, (corner, runs) in enumerate(settle.items()):
+        color = f"C{number}"
+        for edge, style in (("fall", "-"), ("rise", "--")):
             time_ns, bus, error = runs[edge]
-            line, = top.plot(time_ns, bus, label=f"{corner}, {edge}")
-            bottom.plot(time_ns, error, color=line.get_color())
-        bottom.axvline(runs["settle_ns"], linestyle=":", color=line.get_color(),
+            top.plot(time_ns, bus, style, color=color, label=f"{corner}, {edge}")
+            bottom.plot(time_ns, error, style, color=color)
+        bottom.axvline(runs["settle_ns"], linestyle=":", color=color,
                        label=f"{corner}, settled at {runs['settle_ns']:.1f} ns")
     bottom.axhspan(-BAND_MV, BAND_MV, color="0.85", label="1 mV band")
     bottom.set_ylim(-5 * BAND_MV, 5 * BAND_MV)

@@ -77,7 +77,29 @@ The linear ranges at tt, ss_hot, ff_hot and sf_cold end at the last point of the
 
 ![Dark output over 40 mismatch seeds at each corner, code 32](fpn.png)
 
-Both plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of the CI run of commit 7c918fb.
+![Bus settling after COL rises, from a bus left at 0.9 V (fall) and at 0.25 V with 450 mV of swing (rise), and its distance from the final value](settling.png)
+
+The three plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of `signoff sim signoff/tulca.toml ramp fpn settle wakeup -j 2` on commit 6e0e422, on the extracted core with the pixel's schematic. Its figures equal those of the CI run of commit 7c918fb, and the transfer and FPN plots did not change.
+
+## Supply and temperature
+
+The dark level follows the supply because VCLAMP is a fraction of VDD, and the trim holds only at the supply and temperature at which it was made (design review, finding L4). At code 32, on the extracted core with the pixel's schematic, the supply bench gives:
+
+| Quantity | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| Dark bus level (mV) | 461.1 | 434.9 | 418.4 | 487.5 | 433.2 |
+| Dark level against supply (mV/V) | 311 | 310 | 307 | 314 | 314 |
+| Dark level against temperature (mV/K) | -0.161 | -0.128 | -0.183 | -0.116 | -0.134 |
+| Supply step in auto-zero, at the bus (V/V) | 0.309 | 0.309 | 0.306 | 0.313 | 0.309 |
+| Supply step in the second sample, at the bus (V/V) | 0.029 | 0.025 | 0.024 | 0.030 | 0.030 |
+
+The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply. The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. The figures come from `make supply` on commit 3bdc051, whose table (Dark level against supply and temperature) gives the command and run of each corner.
+
+A die trimmed at 1.8 V and 27 C therefore reads about 31 mV low at 1.7 V and about 9 mV low at 85 C. Supply noise present as CLP falls is held like the dark level itself, at about 0.31 V/V, and is common to every column of the row. Once the clamp has opened, the bus sees less than 0.03 V/V.
+
+## Bias current
+
+Every current in the channel is mirrored from IBIAS. From 1.6 to 2.4 uA, at tt, ss_cold and ff_hot with settling also at ss_hot, the CDS gain, settling, active power and the project rows of the cds bench all stay within their limits (the runs of commit 7828c32 recorded in the bias current tolerance note, extracted core with the pixel's schematic). Settling sets the lower end, with 89.5 ns at ss_hot and 1.6 uA. The dark level falls by about 10 mV per uA, so a drift of IBIAS after the trim moves it by 1 mV for each 0.1 uA.
 
 ## Anti-eclipse clamp
 
@@ -103,6 +125,10 @@ The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no l
 ## Power down
 
 With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot (`signoff sim signoff/tulca.toml power --corner ff_hot` on the schematic before the core was drawn), where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated (short simulations of the design review on the schematic).
+
+![Read error against the time from PD release to the end of the first sample, and the bias nets after PD release with the clocks idle, ss_cold](wakeup.png)
+
+The wake-up plot is drawn from the same run as the plots above. Its upper half shows each first-sample length that the wakeup bench ran, and its lower half the recovery of VCLAMP, PBIAS and NBIAS against their values at 7 us.
 
 ## Read noise
 
