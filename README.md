@@ -82,7 +82,9 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
 `make layout` draws the core strip with Magic into build/layout/, and the trim DAC alone as the cell of its block. The benches simulate the core as extracted from it. doc/layout.md gives the floor plan and the checks, and `make layout-plot` redraws doc/layout.png.
 
-`make datasheet` redraws the plots in doc/ from the last sign-off run (it needs matplotlib).
+`make datasheet` redraws the plots in doc/ from the last sign-off run, or from the run folder given in DATASHEET_RUN. It needs matplotlib, so PLOT_PYTHON may name a Python that has it.
+
+`make supply` runs the supply bench at the five locked corners and writes doc/supply.md, the dark level against supply and temperature and the bus change for a supply step in each sample. doc/bias.md records the main figures over IBIAS from 1.6 to 2.4 uA.
 
 `make corners` simulates every row bench on the schematic and writes doc/corners.md against the extracted figures of the last `make signoff`. `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md.
 
