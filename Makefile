@@ -9,7 +9,7 @@ REGIONS := trimdac
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha model-parameters clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha supply model-parameters clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -84,9 +84,11 @@ model-parameters:
 	  cat build/model-parameters/spec/model/tt/model.par; } > tests/cases/model_tt.par
 
 # DATASHEET PLOTS
-# from the run folders of the last signoff run
+# from the run folders of the last signoff run, or of DATASHEET_RUN, with a Python that has matplotlib
+DATASHEET_RUN ?= build/signoff/tulca
+PLOT_PYTHON ?= python3
 datasheet:
-	python3 scripts/plot_datasheet.py build/signoff/tulca
+	$(PLOT_PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUN)
 
 # EVERY ROW AT EACH CORNER, SCHEMATIC AGAINST EXTRACTED
 # The schematic side is simulated here, outside CI. The extracted side is the spec folder of the
@@ -116,6 +118,12 @@ crossings:
 alpha:
 	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --schematic --out build/alpha
 	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
+
+# SUPPLY AND TEMPERATURE
+# The supply bench at the five locked corners on the extracted core, outside CI. Writes doc/supply.md.
+supply:
+	$(MAKE) --no-print-directory layout
+	python3 scripts/supply.py
 
 check:
 	$(MAKE) --no-print-directory test

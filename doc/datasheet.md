@@ -56,7 +56,7 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 | Trim code chosen | 29 | 36 | 40 | 23 | 36 | |
 | Settling to 1 mV on 2 pF (ns) | | 69.2 | 78.5 | | | 100 |
 | Wake-up to 1 mV (us) | | 1.78 | | | | 2 |
-| Read noise at 85 C, estimate (uV rms) | 446 | 437 | 437 | 457 | 436 | 700 |
+| Read noise at 85 C, estimate, runs of commit 574ad4c (uV rms) | 457 | 448 | 448 | 469 | 447 | 700 |
 | Active power (uW) | 96.6 | | | | | 150 |
 | AZ loop phase margin (deg) | 118 | 104 | 116 | 122 | 117 | 45 min |
 | Clamp current during auto-zero (uA) | 0.78 | 0.65 | 0.78 | 0.97 | 0.64 | 0.5 to 2 (project) |
@@ -77,7 +77,29 @@ The linear ranges at tt, ss_hot, ff_hot and sf_cold end at the last point of the
 
 ![Dark output over 40 mismatch seeds at each corner, code 32](fpn.png)
 
-Both plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of the CI run of commit 7c918fb.
+![Bus settling after COL rises, from a bus left at 0.9 V (fall) and at 0.25 V with 450 mV of swing (rise), and its distance from the final value](settling.png)
+
+The three plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of `signoff sim signoff/tulca.toml ramp fpn settle wakeup -j 2` on commit 6e0e422, on the extracted core with the pixel's schematic. Its figures equal those of the CI run of commit 7c918fb, and the transfer and FPN plots did not change.
+
+## Supply and temperature
+
+The dark level follows the supply because VCLAMP is a fraction of VDD, and the trim holds only at the supply and temperature at which it was made (design review, finding L4). At code 32, on the extracted core with the pixel's schematic, the supply bench gives:
+
+| Quantity | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| Dark bus level (mV) | 461.1 | 434.9 | 418.4 | 487.5 | 433.2 |
+| Dark level against supply (mV/V) | 311 | 310 | 307 | 314 | 314 |
+| Dark level against temperature (mV/K) | -0.161 | -0.128 | -0.183 | -0.116 | -0.134 |
+| Supply step in auto-zero, at the bus (V/V) | 0.309 | 0.309 | 0.306 | 0.313 | 0.309 |
+| Supply step in the second sample, at the bus (V/V) | 0.029 | 0.025 | 0.024 | 0.030 | 0.030 |
+
+The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply. The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. The figures come from `make supply` on commit 3bdc051, whose table (Dark level against supply and temperature) gives the command and run of each corner.
+
+A die trimmed at 1.8 V and 27 C therefore reads about 31 mV low at 1.7 V and about 9 mV low at 85 C. Supply noise present as CLP falls is held like the dark level itself, at about 0.31 V/V, and is common to every column of the row. Once the clamp has opened, the bus sees less than 0.03 V/V.
+
+## Bias current
+
+Every current in the channel is mirrored from IBIAS. From 1.6 to 2.4 uA, at tt, ss_cold and ff_hot with settling also at ss_hot, the CDS gain, settling, active power and the project rows of the cds bench all stay within their limits (the runs of commit 7828c32 recorded in the bias current tolerance note, extracted core with the pixel's schematic). Settling sets the lower end, with 89.5 ns at ss_hot and 1.6 uA. The dark level falls by about 10 mV per uA, so a drift of IBIAS after the trim moves it by 1 mV for each 0.1 uA.
 
 ## Anti-eclipse clamp
 
@@ -104,12 +126,33 @@ The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no l
 
 With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot (`signoff sim signoff/tulca.toml power --corner ff_hot` on the schematic before the core was drawn), where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated (short simulations of the design review on the schematic).
 
+![Read error against the time from PD release to the end of the first sample, and the bias nets after PD release with the clocks idle, ss_cold](wakeup.png)
+
+The wake-up plot is drawn from the same run as the plots above. Its upper half shows each first-sample length that the wakeup bench ran, and its lower half the recovery of VCLAMP, PBIAS and NBIAS against their values at 7 us.
+
 ## Read noise
 
-ngspice has no periodic noise analysis, so the read noise is an estimate from .noise at 85 C. It adds the kT/C of two uncorrelated resets of the pixel node, the noise sampled on CH at the end of auto-zero (G against VS, which holds the switch kT/C, the loop and the DAC), and the noise at VS in the second sample, each referred to the pixel node through the gain from the pixel to VS. The band runs from 10 kHz, below which the double sampling removes the noise, to 10 GHz. The noise of M and of the bus sink in the read sample is not included.
+ngspice has no periodic noise analysis, so the read noise is an estimate from .noise at 85 C. It adds four uncorrelated terms, each referred to the pixel node:
+
+- the kT/C of the two resets of the pixel node,
+- the noise sampled on CH at the end of auto-zero (G against VS, which holds the switch kT/C, the loop and the DAC), through the gain from the pixel to VS,
+- the noise of the pixel follower and the buffer at VS in the second sample, through the same gain,
+- the noise at BUS in the column read from M, the bus sink with its NBIAS mirror, and S4, through the gain from the pixel to the bus.
+
+The band runs from 10 kHz, below which the double sampling removes the noise, to 10 GHz, so the last term is integrated over the whole bus bandwidth. For that term G is held at its auto-zero level through 10 MOhm and 1 uF, which keeps the DC point of the read and keeps the chain's noise out of it. The read term is about 100 uV at every corner. M gives about 51 uV at the bus, the twelve sink units 37 uV, S4 19 uV and the IBIAS diode 16 uV, out of 68 uV at tt.
+
+| Term (uV rms) | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| Two resets | 214 | 200 | 200 | 229 | 204 |
+| Hold, sampled on CH | 142 | 136 | 136 | 149 | 135 |
+| Chain at VS | 365 | 363 | 363 | 368 | 361 |
+| Read, at the bus | 99.7 | 99.7 | 99.7 | 100.1 | 99.6 |
+| Total | 457 | 448 | 448 | 469 | 447 |
+| Gain, pixel to bus (V/V) | 0.686 | 0.676 | 0.676 | 0.691 | 0.684 |
+
+These figures, and the read-noise row of the performance table, come from `signoff sim signoff/tulca.toml noise --corner CORNER` at each corner on commit 574ad4c, on the extracted core with the pixel's schematic. ss_cold and ss_hot agree because the row runs both at 85 C and the same supply.
 
 ## Not done yet
 
 - The real-number model and its agreement with the transistors.
 - The trim search's own bench, reset test and routed flow.
-- The read-noise estimate does not include M, the bus sink and S4 in the read sample.
