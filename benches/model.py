@@ -16,6 +16,7 @@ CURRENTS = [5e-9 * point for point in range(21)]
 # A, two lines between and beyond the ramp's points: the second gives the pixel's charge curve
 LINE_CURRENTS = (2.5e-9, 130e-9)
 BUS_FARADS = 2e-12
+GAIN_SWING = 0.3            # V, the gain is fitted up to this swing
 G = "xchannel.xcore.g"
 VS = "xchannel.xcore.vs"
 COUT = "xchannel.xcore.cout"
@@ -86,6 +87,19 @@ def read_table(path, columns):
             except ValueError:
                 fail(f"{path} has a row that does not parse: {' '.join(row)!r}")
     return table
+
+
+def slope(points, top):
+    """Least-squares slope of (x, y) points with x at or below top."""
+    chosen = [(x, y) for x, y in points if x <= top]
+    if len(chosen) < 3:
+        fail(f"only {len(chosen)} ramp points lie within {1e3 * top:g} mV of swing")
+    mean_x = sum(x for x, _ in chosen) / len(chosen)
+    mean_y = sum(y for _, y in chosen) / len(chosen)
+    spread = sum((x - mean_x) ** 2 for x, _ in chosen)
+    if spread <= 0:
+        fail("the ramp's swings are all equal")
+    return sum((x - mean_x) * (y - mean_y) for x, y in chosen) / spread
 
 
 def largest_difference(model, transistors):
@@ -468,7 +482,10 @@ def main():
         note(f"{current * 1e9:5.1f} nA  swing {1e3 * swing:7.2f} mV (model {1e3 * table['swing'][point]:7.2f})"
              f"  bus {theirs:.5f} V, model {ours:.5f} V, {1e3 * (ours - theirs):+.3f} mV")
     note(f"largest difference at {model[index][0] * 1e9:.0f} nA")
+    gain = slope(list(zip(table["swing"], table["bus"])), GAIN_SWING)
+    note(f"transistor gain {slope(list(zip(swings, [bus for _, bus in transistors])), GAIN_SWING):.5f}")
     print(f"error_mv = {1e3 * abs(worst):.4f}")
+    print(f"gain = {gain:.5f}")
     print(f"alpha = {abs(parameters['alpha'][0]):.5f}")
     print(f"division = {parameters['division'][0]:.5f}")
     print(f"bus_tau_ns = {1e9 * parameters['bus_tau'][0]:.4f}")
