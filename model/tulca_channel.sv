@@ -50,33 +50,52 @@ module tulca_channel (
   real vs, g, gate_held, vs_held;
 
   // TRANSFER CURVES
-  // Piecewise linear between the simulated points, held flat outside them.
+  // Piecewise linear between the simulated points, found by bisection. The input and output
+  // curves are held flat outside their points, and the pixel's fall is extended along its last piece.
   function automatic real interpolate(input real x, input real x0, input real x1,
                                       input real y0, input real y1);
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
 
   function automatic real swing(input real q);
-    int i;
+    int low, high, middle;
     if (q <= swing_charge[0]) return swing_volts[0];
-    for (i = 1; i < swing_count - 1 && q > swing_charge[i]; i++);
-    return interpolate(q, swing_charge[i-1], swing_charge[i], swing_volts[i-1], swing_volts[i]);
+    low = 0;
+    high = swing_count - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (q > swing_charge[middle]) low = middle;
+      else high = middle;
+    end
+    return interpolate(q, swing_charge[low], swing_charge[high], swing_volts[low], swing_volts[high]);
   endfunction
 
   function automatic real front(input real level);
-    int i;
+    int low, high, middle;
     if (level <= front_pix[0]) return front_vs[0];
     if (level >= front_pix[front_count-1]) return front_vs[front_count-1];
-    for (i = 1; i < front_count - 1 && level > front_pix[i]; i++);
-    return interpolate(level, front_pix[i-1], front_pix[i], front_vs[i-1], front_vs[i]);
+    low = 0;
+    high = front_count - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (level > front_pix[middle]) low = middle;
+      else high = middle;
+    end
+    return interpolate(level, front_pix[low], front_pix[high], front_vs[low], front_vs[high]);
   endfunction
 
   function automatic real follow(input real gate);
-    int i;
+    int low, high, middle;
     if (gate <= follow_gate[0]) return follow_bus[0];
     if (gate >= follow_gate[follow_count-1]) return follow_bus[follow_count-1];
-    for (i = 1; i < follow_count - 1 && gate > follow_gate[i]; i++);
-    return interpolate(gate, follow_gate[i-1], follow_gate[i], follow_bus[i-1], follow_bus[i]);
+    low = 0;
+    high = follow_count - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (gate > follow_gate[middle]) low = middle;
+      else high = middle;
+    end
+    return interpolate(gate, follow_gate[low], follow_gate[high], follow_bus[low], follow_bus[high]);
   endfunction
 
   function automatic real kick(input real level);
@@ -180,40 +199,58 @@ module tulca_channel (
     vs_held = 0.0;
   end
 
-  // ONE TIME STEP
-  always #1 begin
+  // TIME STEPS
+  // The model steps every nanosecond while the pixel integrates or the bus settles, and
+  // otherwise waits for the next clock or input change. Each step first integrates over the time
+  // since the last one with the current and target that held then.
+  initial begin
+    real now, last, elapsed, current, target;
+    #0;
+    last = 0.0;
+    current = 0.0;
+    target = 0.0;
+    forever begin
+      now = $realtime;
+      elapsed = (now - last) * 1.0e-9;
+      last = now;
 
-    // PIXEL
-    // The node integrates the photocurrent on its own charge-to-voltage curve from the level
-    // of its last reset, and carries the SEL kick while the row is selected.
-    if (rst) begin
-      charge = 0.0;
-      base = sel ? reset_level_selected - kick(reset_level_selected) : reset_level;
-    end else begin
-      charge += iphoto * STEP;
+      // PIXEL
+      // The node integrates the photocurrent on its own charge-to-voltage curve from the level
+      // of its last reset, and carries the SEL kick while the row is selected.
+      if (rst) begin
+        charge = 0.0;
+        base = sel ? reset_level_selected - kick(reset_level_selected) : reset_level;
+      end else begin
+        charge += current * elapsed;
+      end
+      current = iphoto;
+      pix = base - swing(charge);
+      if (sel) pix += kick(pix);
+
+      // FOLLOWER AND BUFFER
+      vs = front(pix);
+
+      // AUTO-ZERO STAGE
+      // During auto-zero G sits where M carries I's current with COUT at the loaded DAC tap, and
+      // a threshold shift of I moves it by alpha. Once S1 and S2 open, CH divides the swing of VS
+      // onto G, and G steps once more when RD turns M into a follower.
+      if (pd) begin
+        g = 0.0;
+      end else if (az) begin
+        g = gate_az[trim] + alpha * source_shift;
+        gate_held = g + hold_step;
+        vs_held = vs;
+      end else begin
+        g = gate_held + division * (vs - vs_held) + (rd ? read_step : 0.0);
+      end
+
+      // FOLLOWER M AND BUS
+      if (target != 0.0) bus += (target - bus) * (1.0 - $exp(-elapsed / bus_tau));
+      target = (col && rd && !pd) ? follow(g) : 0.0;
+
+      if ((!rst && current != 0.0) || (target != 0.0 && (target - bus) ** 2 > 1e-14)) #1;
+      else @(pd or rst or sel or az or clp or rd or col or trim or iphoto or source_shift);
     end
-    pix = base - swing(charge);
-    if (sel) pix += kick(pix);
-
-    // FOLLOWER AND BUFFER
-    vs = front(pix);
-
-    // AUTO-ZERO STAGE
-    // During auto-zero G sits where M carries I's current with COUT at the loaded DAC tap, and
-    // a threshold shift of I moves it by alpha. Once S1 and S2 open, CH divides the swing of VS
-    // onto G, and G steps once more when RD turns M into a follower.
-    if (pd) begin
-      g = 0.0;
-    end else if (az) begin
-      g = gate_az[trim] + alpha * source_shift;
-      gate_held = g + hold_step;
-      vs_held = vs;
-    end else begin
-      g = gate_held + division * (vs - vs_held) + (rd ? read_step : 0.0);
-    end
-
-    // FOLLOWER M AND BUS
-    if (col && rd && !pd) bus += (follow(g) - bus) * (1.0 - $exp(-STEP / bus_tau));
   end
 
 endmodule

@@ -1,0 +1,184 @@
+import csv
+import os
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import columns  # noqa: E402
+from linear_range import INL_LIMIT, fit  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold")
+TARGET_MV = 4.0     # the specification's limit on the dark error after the trim
+COLUMNS = 1000
+SEED = 7
+MODEL = [ROOT / "model" / name for name in ("tulca_channel.sv", "tulca_line.sv")]
+
+
+def fail(message):
+    columns.fail("model_records", message)
+
+
+# LINEARITY
+def linear_range(points):
+    """Longest range from dark whose INL is within 1 % of its span, and the INL over it."""
+    points = sorted(points)
+    if len(points) < 4:
+        fail(f"{len(points)} linearity points, at least 4 are needed")
+    for (left, _), (right, _) in zip(points, points[1:]):
+        if right <= left:
+            fail(f"swing {right:g} V appears twice")
+    best = None
+    for end in range(2, len(points)):
+        slope, worst = fit(points[:end + 1])
+        span = slope * (points[end][0] - points[0][0])
+        if span > 0 and worst <= INL_LIMIT * span:
+            best = (points[end][0] - points[0][0], slope, 100 * worst / span)
+    if best is None:
+        fail("no range of three or more points from dark is within the INL limit")
+    return best
+
+
+# POPULATION
+def read_population(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    rows = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+    if not rows or rows[0] != ["column", "shift_mv", "code", "error_mv"]:
+        fail(f"{path} has no header line")
+    population = []
+    for row in rows[1:]:
+        try:
+            population.append((int(row[2]), float(row[3])))
+        except (IndexError, ValueError):
+            fail(f"{path} has a line that does not parse: {' '.join(row)!r}")
+        if len(row) != 4:
+            fail(f"{path} has a line that does not parse: {' '.join(row)!r}")
+    if len(population) < 2:
+        fail(f"{path} holds {len(population)} columns")
+    return population
+
+
+def population_summary(population):
+    codes = [code for code, _ in population]
+    errors = [error for _, error in population]
+    worst = max(errors, key=abs)
+    return {
+        "columns": len(population),
+        "code_low": min(codes), "code_high": max(codes),
+        "code_mode": statistics.mode(codes),
+        "error_mean": statistics.fmean(errors), "error_sigma": statistics.stdev(errors),
+        "error_worst": worst, "over_limit": sum(abs(error) > TARGET_MV for error in errors),
+    }
+
+
+def fpn_by_corner(path):
+    """Sigma of the fpn row at each corner, from a signoff run's values.csv."""
+    found = {}
+    try:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                match = re.match(r"(\w+), sigma of \d+ samples$", row.get("where") or "")
+                if row.get("row") == "fpn" and match:
+                    found[match.group(1)] = float(row["value"])
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    except (ValueError, KeyError, csv.Error):
+        fail(f"{path} does not parse")
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        fail(f"{path} has no fpn figure at {', '.join(missing)}")
+    return found
+
+
+# RUNS
+def simulate(build, corner, parameters, fpn_mv):
+    folder = build / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = {
+        "linearity": ["vvp", "-n", str(build / "linearity.vvp"), f"+tulca_parameters={parameters}",
+                      f"+tulca_out={folder / 'linearity.dat'}"],
+        "population": ["vvp", "-n", str(build / "population.vvp"), f"+tulca_parameters={parameters}",
+                       f"+tulca_out={folder / 'population.dat'}", f"+fpn_mv={fpn_mv}",
+                       f"+vdd={vdd_of(parameters)}", f"+columns={COLUMNS}", f"+seed={SEED}"],
+    }
+    for name, command in runs.items():
+        (folder / f"{name}.dat").unlink(missing_ok=True)
+        result = subprocess.run(command, capture_output=True, text=True)
+        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+            fail(f"the {name} run at {corner} failed (see {folder / (name + '.log')})")
+    return folder
+
+
+def vdd_of(parameters):
+    header = Path(parameters).parent / "header.spice"
+    try:
+        match = re.search(r"(?m)^\.param vdd=([0-9.]+)\s*$", header.read_text())
+    except OSError as error:
+        fail(f"cannot read {header}: {error.strerror}")
+    if not match:
+        fail(f"{header} gives no supply")
+    return float(match.group(1))
+
+
+def main():
+    if len(sys.argv) != 4:
+        fail("usage: model_records.py MODEL_RUN VALUES_CSV COMMIT")
+    run, values, commit = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    fpn = fpn_by_corner(values)
+    build = run / "records"
+    build.mkdir(parents=True, exist_ok=True)
+    for name, top in (("linearity", "tulca_linearity_tb.sv"), ("population", "tulca_population_tb.sv")):
+        sources = [*MODEL, ROOT / "model" / top] + ([ROOT / "rtl" / "tulca_trim_sar.sv"] if name == "population" else [])
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(build / f"{name}.vvp"), *map(str, sources)],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            fail(f"iverilog failed on {top}: {result.stderr.strip()[:300]}")
+
+    rows = []
+    for corner in CORNERS:
+        parameters = run / "spec" / "model" / corner / "model.par"
+        if not parameters.is_file():
+            fail(f"no model parameters at {corner} in {run}")
+        folder = simulate(build, corner, parameters, fpn[corner])
+        points = columns.read_columns(folder / "linearity.dat", ("swing", "bus"), "model_records")
+        swing, gain, inl = linear_range(points)
+        summary = population_summary(read_population(folder / "population.dat"))
+        rows.append((corner, len(points), swing, gain, inl, fpn[corner], summary))
+
+    print(f"""# Long records on the channel model
+
+This file is generated by scripts/model_records.py (`make model-records`). Do not edit it by hand.
+
+The records below run the real-number model (model/tulca_channel.sv), not the transistors. Its parameters come from `signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold` on commit {commit}, which simulates the blocks on the extracted core with the pixel's schematic. The model bench holds the model within 2 mV of the transistor ramp at each corner.
+
+## Linearity at 1 mV steps
+
+One model line a point, at trim code 32, from dark to 600 mV of pixel swing in steps of about 1 mV. The linear range is the longest range from dark whose INL stays within 1 % of its span, as for the transistor ramp row.
+
+| Corner | Points | Linear range (mV) | Gain (V/V) | INL over that range (%) |
+|---|---|---|---|---|""")
+    for corner, count, swing, gain, inl, _, _ in rows:
+        print(f"| {corner} | {count} | {1e3 * swing:.0f} | {gain:.4f} | {inl:.3f} |")
+    print(f"""
+## Trim of {COLUMNS} columns
+
+Each column draws a threshold shift of source I (seed {SEED}) whose sigma makes the untrimmed dark bus spread by the FPN that the signoff run measured at that corner over 40 mismatch seeds (from {values.name}). The trim search in rtl/tulca_trim_sar.sv then runs its six dark lines with the tester's comparison against 0.45 V plus VDD/900, and a seventh line reads the dark bus at the held code. The error is that bus less 0.45 V.
+
+| Corner | FPN drawn (mV) | Codes held | Most common code | Error mean (mV) | Error sigma (mV) | Worst error (mV) | Columns over 4 mV |
+|---|---|---|---|---|---|---|---|""")
+    for corner, _, _, _, _, fpn_mv, summary in rows:
+        print(f"| {corner} | {fpn_mv:.3f} | {summary['code_low']} to {summary['code_high']} | {summary['code_mode']} | "
+              f"{summary['error_mean']:+.3f} | {summary['error_sigma']:.3f} | {summary['error_worst']:+.3f} | "
+              f"{summary['over_limit']} of {summary['columns']} |")
+
+
+if __name__ == "__main__":
+    main()
