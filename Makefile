@@ -9,7 +9,7 @@ REGIONS := trimdac
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha sarreset clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -106,6 +106,11 @@ crossings:
 alpha:
 	signoff sim signoff/tulca.toml alpha --corner tt,ss_cold --samples 0 -j 2 --schematic --out build/alpha
 	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
+
+# TRIM-SEARCH LOGIC
+# The reset test in Icarus
+sarreset:
+	signoff sim signoff/tulca.toml sarreset --corner tt
 
 check:
 	$(MAKE) --no-print-directory test
