@@ -9,7 +9,7 @@ REGIONS := trimdac
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha sarreset clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha sarreset sarflow clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -108,9 +108,13 @@ alpha:
 	python3 scripts/alpha.py --table doc/alpha.md build/alpha/spec/alpha/tt build/alpha/spec/alpha/ss_cold
 
 # TRIM-SEARCH LOGIC
-# The reset test in Icarus
+# The reset test in Icarus, and the stock OpenROAD flow on sky130hd with the slack of the routed
+# result at the slow and fast corners (about a minute on two cores).
 sarreset:
 	signoff sim signoff/tulca.toml sarreset --corner tt
+
+sarflow:
+	signoff sim signoff/tulca.toml sarflow --corner tt
 
 check:
 	$(MAKE) --no-print-directory test

@@ -86,6 +86,8 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
 `make corners` simulates every row bench on the schematic and writes doc/corners.md against the extracted figures of the last `make signoff`. `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md.
 
+`make sarreset` runs the reset test of the trim search in Icarus and prints the count of output bits left unknown. `make sarflow` takes the trim search through the stock OpenROAD flow scripts on sky130hd (flow/tulca_trim_sar/) on a 50 x 50 um die with a 20 ns tester clock, then times the routed result with a 5 % derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners. It prints the routing violations and the worst setup or hold slack, and takes about a minute on two cores.
+
 `make alpha` measures alpha and the device-by-device FPN budget at tt and ss_cold and writes doc/alpha.md. It runs one dark line for each device of the channel and takes about 10 minutes on two cores.
 
 ## Tools
@@ -93,4 +95,5 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 - `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay on signoff/pending the run ends SIGNOFF OPEN.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 and Yosys with read_slang, as installed on the machine.
 - The SKY130 PDK under $PDK_ROOT (sky130A) and Magic 8.3, as installed on the machine.
+- OpenROAD, KLayout and the OpenROAD flow scripts under $FLOW_HOME, as installed on the machine, for the trim search's layout.
 - Python 3.11 with the standard library for the measurement scripts and tests, and matplotlib for the plots only. The layout picture uses the klayout module of $PYTHON_EXE.
