@@ -9,7 +9,7 @@ REGIONS := trimdac
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha supply model-parameters model-records clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha supply model-parameters model-records sarreset sarflow clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -136,6 +136,15 @@ alpha:
 supply:
 	$(MAKE) --no-print-directory layout
 	python3 scripts/supply.py
+
+# TRIM-SEARCH LOGIC
+# The reset test in Icarus, and the stock OpenROAD flow on sky130hd with the slack of the routed
+# result at the slow and fast corners (about a minute on two cores).
+sarreset:
+	signoff sim signoff/tulca.toml sarreset --corner tt
+
+sarflow:
+	signoff sim signoff/tulca.toml sarflow --corner tt
 
 check:
 	$(MAKE) --no-print-directory test
