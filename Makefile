@@ -88,11 +88,12 @@ model-parameters:
 # 1 mV steps and the trim of 1000 columns on the model, written to doc/model_records.md. The FPN
 # that the population draws comes from the values of a signoff run.
 FPN_VALUES ?= build/signoff/tulca/spec/values.csv
+FPN_RUN ?= the last signoff run
 model-records:
 	@test -s $(FPN_VALUES) || { echo "make: no signoff values in $(FPN_VALUES)" >&2; exit 1; }
 	$(MAKE) --no-print-directory layout
 	signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 4 --out build/model-records
-	python3 scripts/model_records.py build/model-records $(FPN_VALUES) $$(git rev-parse --short HEAD) > build/model-records/model_records.md
+	python3 scripts/model_records.py build/model-records $(FPN_VALUES) $$(git rev-parse --short HEAD) "$(FPN_RUN)" > build/model-records/model_records.md
 	mv build/model-records/model_records.md doc/model_records.md
 
 # DATASHEET PLOTS

@@ -31,7 +31,7 @@ First reading
      - The trim search truncates, so its error can reach a whole DAC step.
      - serious
      - The tester compares the bus with the target plus half a step (VDD/900), which makes the search round instead.
-     - dark_trim at every corner
+     - dark_trim at every corner, and the sarbench cases with a 4.35 mV step and dark levels 0.05 and 0.95 of a step below a code boundary
    * - R4
      - The FPN budget left out the current errors that alpha does not reduce.
      - serious
@@ -45,8 +45,8 @@ First reading
    * - R6
      - The level table and the model ignored the auto-zero current drawn through the DAC.
      - moderate
-     - Both are now derived with the DAC loaded by that current.
-     - model_agreement (the model is not built yet)
+     - Both are now derived with the DAC loaded by that current. The model's COUT and G during auto-zero come from an operating point of the channel at each code with source I flowing through S2 into the DAC.
+     - model_agreement, 0.33 mV or less at the five corners
    * - R7
      - The simulation count puts the CI time at risk.
      - moderate

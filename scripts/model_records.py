@@ -129,9 +129,9 @@ def vdd_of(parameters):
 
 
 def main():
-    if len(sys.argv) != 4:
-        fail("usage: model_records.py MODEL_RUN VALUES_CSV COMMIT")
-    run, values, commit = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    if len(sys.argv) != 5:
+        fail("usage: model_records.py MODEL_RUN VALUES_CSV COMMIT VALUES_RUN")
+    run, values, commit, values_run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], sys.argv[4]
     fpn = fpn_by_corner(values)
     build = run / "records"
     build.mkdir(parents=True, exist_ok=True)
@@ -161,7 +161,7 @@ The records below run the real-number model (model/tulca_channel.sv), not the tr
 
 ## Linearity at 1 mV steps
 
-One model line a point, at trim code 32, from dark to 600 mV of pixel swing in steps of about 1 mV. The linear range is the longest range from dark whose INL stays within 1 % of its span, as for the transistor ramp row.
+One model line a point, at trim code 32, from dark to 600 mV of pixel swing in steps of about 1 mV. The linear range is the longest range from dark whose INL stays within 1 % of its span, as for the transistor ramp row. The model bench compares the model with the transistors up to 100 nA of photocurrent, 404 to 529 mV of swing over the corners. Beyond that the record follows the block curves without a transistor line to check it, and a range that reaches the last point is at least that long.
 
 | Corner | Points | Linear range (mV) | Gain (V/V) | INL over that range (%) |
 |---|---|---|---|---|""")
@@ -170,7 +170,7 @@ One model line a point, at trim code 32, from dark to 600 mV of pixel swing in s
     print(f"""
 ## Trim of {COLUMNS} columns
 
-Each column draws a threshold shift of source I (seed {SEED}) whose sigma makes the untrimmed dark bus spread by the FPN that the signoff run measured at that corner over 40 mismatch seeds (from {values.name}). The trim search in rtl/tulca_trim_sar.sv then runs its six dark lines with the tester's comparison against 0.45 V plus VDD/900, and a seventh line reads the dark bus at the held code. The error is that bus less 0.45 V.
+Each column draws a threshold shift of source I (seed {SEED}) whose sigma makes the untrimmed dark bus spread by the FPN that {values_run} measured at that corner over 40 mismatch seeds. The trim search in rtl/tulca_trim_sar.sv then runs its six dark lines with the tester's comparison against 0.45 V plus VDD/900, and a seventh line reads the dark bus at the held code. The error is that bus less 0.45 V.
 
 | Corner | FPN drawn (mV) | Codes held | Most common code | Error mean (mV) | Error sigma (mV) | Worst error (mV) | Columns over 4 mV |
 |---|---|---|---|---|---|---|---|""")
