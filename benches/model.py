@@ -486,7 +486,7 @@ def main():
     note(f"transistor gain {slope(list(zip(swings, [bus for _, bus in transistors])), GAIN_SWING):.5f}")
     print(f"error_mv = {1e3 * abs(worst):.4f}")
     print(f"gain = {gain:.5f}")
-    print(f"alpha = {abs(parameters['alpha'][0]):.5f}")
+    print(f"alpha_gate = {abs(parameters['alpha'][0]):.5f}")
     print(f"division = {parameters['division'][0]:.5f}")
     print(f"bus_tau_ns = {1e9 * parameters['bus_tau'][0]:.4f}")
 

@@ -35,7 +35,7 @@ module tulca_channel (
   real clamp_az [0:63];             // COUT during auto-zero, DAC loaded by I
   real gate_az [0:63];              // G during auto-zero
   real tap [0:63];                  // VCLAMP with S2 open
-  real alpha;                       // G shift per volt of threshold shift of I
+  real alpha;                       // G shift per volt of threshold shift of I (at G, not at the bus)
   real hold_step;                   // G step as S1, then S2, open
   real division;                    // CH / (CH + the rest of the capacitance on G)
   real read_step;                   // G step as RD turns M into a follower
