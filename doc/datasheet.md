@@ -43,6 +43,17 @@ Each line is a frame reset, integration, the first (signal) sample, a pixel rese
 | second sample | 1.5 us | SEL, RD |
 | column read | 100 ns | SEL, RD, COL |
 
+The limits that the benches hold are:
+
+| Timing | Limit | Set by |
+|---|---|---|
+| VRD low at the start of each RST pulse | 100 ns | flushed reset, design review finding R2 |
+| AZ falls before CLP | 20 ns or more | S1 must open while S2 still holds COUT |
+| first sample after PD release | 1.78 us or more at ss_cold | wakeup row |
+| second sample, RD high before COL rises | 1.5 us (COUT moves at most 1.5 mV when it is held 20 us) | late_read row |
+| column read, COL high before the bus is read | 80 ns or more (settling to 1 mV takes 78.5 ns at ss_hot) | settling row |
+| SEL and RD fall after COL | 10 ns or more | design review finding R8 |
+
 COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before COL falls. The sink stays on COUT only while RD is high, so during the first sample only the current of source I flows into the DAC (0.78 uA at tt and 0.64 to 0.97 uA over the corners, the project row clamp_current).
 
 ## Performance
@@ -120,11 +131,27 @@ The dark output is set once per die by a 6-bit successive-approximation search (
 | code[5:0] | output | trial code, then the held result, to T5..T0 |
 | done | output | high after the sixth answer |
 
+The procedure at wafer test is:
+
+1. Power the die at the supply and temperature at which the sensor will run, with PD low and IBIAS at 2 uA, for at least 2 us.
+2. Keep the array dark. The photocurrent must stay well below 0.1 nA, which moves the bus by about 0.35 mV over a 1 us integration.
+3. Reset the search, then pulse start with one clock before the first line.
+4. Run six dark lines. At each, compare BUS with 0.45 V + VDD/900 before COL falls and clock the answer in.
+5. Read code[5:0] once done is high, run one more dark line to check that the bus lies within 4 mV of 0.45 V, and store the code in the die's trim register, which drives T0 to T5.
+
+The trim holds only near the conditions at which it was made, because the dark level moves by about 0.31 V/V with the supply and by -0.12 to -0.18 mV/K with temperature (Supply and temperature, below). After a trim that leaves about 2 mV of rounding error, the 4 mV limit then holds within about 6 mV of the trim supply and 11 K of the trim temperature. A sensor that runs over a wider range should trim at its operating point in the field, or take VCLAMP from the clean reference of the bias bank that comes later.
+
 The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no load, and the window runs from 0.42 to 0.67 V at tt (trim DAC block bench, `signoff sim signoff/tulca.toml trimdac --corner tt`, schematic). The trim runs chose codes 23 to 40 over the five corners, at least 23 codes from either end.
+
+## Core size
+
+The core (everything but the pixel) is a strip 75 um wide and 662 um tall (49,650 um2), drawn in Magic from the PDK's device generators by layout/tulca_core.tcl, with the trim DAC in the lower 440 um. Its floor plan is given in the layout note (Layout of the core, Floor plan). It passes DRC, LVS and extraction in the sign-off configuration of the core.
+
+![The core strip, bottom to top: trim DAC, bus driver and bias, auto-zero stage, front buffer and column load](layout.png)
 
 ## Power down
 
-With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot (`signoff sim signoff/tulca.toml power --corner ff_hot` on the schematic before the core was drawn), where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (doc/notes/wakeup-nbias-kick.md). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated (short simulations of the design review on the schematic).
+With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot (`signoff sim signoff/tulca.toml power --corner ff_hot` on the schematic before the core was drawn), where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (design note "Wake-up set by a kick on NBIAS"). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated (short simulations of the design review on the schematic).
 
 ![Read error against the time from PD release to the end of the first sample, and the bias nets after PD release with the clocks idle, ss_cold](wakeup.png)
 
