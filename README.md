@@ -88,6 +88,8 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
 `make alpha` measures alpha and the device-by-device FPN budget at tt and ss_cold and writes doc/alpha.md. It runs one dark line for each device of the channel and takes about 10 minutes on two cores.
 
+`make sarbench` plays the wafer tester's trim search in Icarus, with the search logic driving the channel model at the typical corner's parameters (tests/cases/model_tt.par). Each of its 23 cases sweeps all 64 codes to find the expected one, and the bench prints a line for each case and the count of failing cases. It takes about 12 minutes on two cores.
+
 ## Tools
 
 - `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay on signoff/pending the run ends SIGNOFF OPEN.
