@@ -9,7 +9,7 @@ REGIONS := trimdac
 
 export TMPDIR := /tmp
 
-.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha supply model-parameters model-records sarreset sarflow clean
+.PHONY: test tools rtl unit line layout layout-plot signoff check datasheet corners crossings alpha supply model-parameters model-records sarreset sarflow sarbench clean
 
 test: tools
 	$(MAKE) --no-print-directory rtl
@@ -95,6 +95,12 @@ model-records:
 	signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 4 --out build/model-records
 	python3 scripts/model_records.py build/model-records $(FPN_VALUES) $$(git rev-parse --short HEAD) "$(FPN_RUN)" > build/model-records/model_records.md
 	mv build/model-records/model_records.md doc/model_records.md
+
+# TRIM-SEARCH BENCH
+# The trim search played as the wafer tester around the channel model in Icarus, with the
+# typical-corner parameter set. It takes a few seconds.
+sarbench:
+	signoff sim signoff/tulca.toml sarbench --corner tt
 
 # DATASHEET PLOTS
 # from the run folders of the last signoff run, or of DATASHEET_RUN, with a Python that has matplotlib
