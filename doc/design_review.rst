@@ -46,7 +46,7 @@ First reading
      - The level table and the model ignored the auto-zero current drawn through the DAC.
      - moderate
      - Both are now derived with the DAC loaded by that current. The model's COUT and G during auto-zero come from an operating point of the channel at each code with source I flowing through S2 into the DAC.
-     - model_agreement, 0.33 mV or less at the five corners
+     - model_agreement, 0.33 mV or less at the five corners (CI run of commit 41b788b)
    * - R7
      - The simulation count puts the CI time at risk.
      - moderate

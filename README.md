@@ -33,7 +33,7 @@ cells/tulca_core.spice connects the six drawn blocks into the core, and cells/tu
 
 ## Results
 
-All figures below come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 7c918fb, on the core as extracted from its layout (capacitance only) with the pixel's schematic, at the five locked corners. FPN is the sigma over 40 fixed mismatch seeds. The read noise is a .noise estimate, because ngspice has no periodic noise analysis. doc/corners.md sets every row at each corner against the schematic.
+All figures below come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 41b788b, on the core as extracted from its layout (capacitance only) with the pixel's schematic, at the five locked corners. FPN is the sigma over 40 fixed mismatch seeds. The read noise is a .noise estimate, because ngspice has no periodic noise analysis. The model row compares the real-number model with the transistors, and the logic rows are Icarus and OpenROAD figures. doc/corners.md sets every transistor row at each corner against the schematic (from the CI run of commit 7c918fb, whose figures equal these apart from the read noise, which now includes the read chain).
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -44,16 +44,22 @@ All figures below come from the `signoff run signoff/tulca.toml` inside .ci/run 
 | Dark error after the trim search | 4 mV max | 0.66 (code 29) | 1.21 (sf_cold) | met, extracted |
 | Settling to 1 mV on 2 pF | 100 ns max | | 78.5 (ss_hot) | met, extracted |
 | Wake-up to 1 mV | 2 us max | | 1.78 (ss_cold) | met, extracted |
-| Read noise at the pixel node, 85 C | 700 uV rms max | 457 | 469 (ff_hot) | met, extracted estimate, with the read term (signoff sim of the noise bench on commit 574ad4c) |
+| Read noise at the pixel node, 85 C | 700 uV rms max | 457 | 469 (ff_hot) | met, extracted estimate |
 | Active power | 150 uW max | 96.6 | | met, extracted |
 | AZ loop phase margin | 45 deg min | 118 | 104 (ss_cold) | met, extracted |
-| Model against transistors | 2 mV max | | | open, the model is not built |
-| Trim-search bench, reset test, route, slack | 0 failures, 0 unknowns, 0 violations, 0 ns | | | open, not built |
+| Model against transistors over the ramp | 2 mV max | 0.19 | 0.33 (ss_cold) | met, model against extracted |
+| Trim-search bench, 23 cases | 0 failures | 0 | | met, Icarus with the model |
+| Unknown outputs after reset | 0 | 0 | | met, Icarus |
+| Routing violations after detailed route | 0 | 0 | | met, OpenROAD flow on sky130hd |
+| Worst setup or hold slack, slow and fast, 5 % derate | 0 ns min | 0.250 | | met, hold at the slow corner (setup 13.4 ns slow, 15.0 ns fast) |
+
+The four planted faults are caught: the sink steered during auto-zero by clamp_current (-10.3 to -14.7 uA), the front buffer's well on VDD by gain_window (0.591 to 0.607 V/V), the trial bit cleared one step late by the trim-search bench (20 failing cases), and the DAC taps one unit off in the core's layout by LVS. The whole CI run took 6 min 24 s on 8 cores.
 
 Project rows, from the same run:
 
 | Row | Limit | tt | Worst |
 |---|---|---|---|
+| CDS gain window | 0.65 to 0.75 V/V | 0.700 | 0.689 (ss_hot) |
 | Clamp current during auto-zero | 0.5 to 2 uA | 0.78 | 0.64 (sf_cold) |
 | Spread of six dark lines after a lit one | 1 mV max | 0.055 | 0.078 (ss_hot) |
 | Worst D - G at the end of auto-zero, codes 0, 32 and 63 | 10 mV max | 0.003 | 0.056 (ss_cold) |
@@ -62,7 +68,7 @@ Project rows, from the same run:
 | Eclipse, lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing | 0 mV min | 211 | 60 (ss_cold) |
 | Anti-eclipse clamp loop phase margin | 45 deg min | 68 | 67 (ff_hot) |
 
-The configuration of the drawn core, signoff/tulca_core.toml, passes DRC (KLayout deck and Magic), LVS and its own rows (the core's gain from column to bus, 0.808 to 0.819 V/V, and the smallest step of the extracted DAC, 3.77 to 4.21 mV) at tt, ss_cold and ff_hot, and its planted layout fault is caught by LVS. The whole CI run took 3 min 45 s on 8 cores.
+The configuration of the drawn core, signoff/tulca_core.toml, passes DRC (KLayout deck and Magic), LVS and its own rows (the core's gain from column to bus, 0.808 to 0.819 V/V, and the smallest step of the extracted DAC, 3.77 to 4.21 mV) at tt, ss_cold and ff_hot, and its planted layout fault is caught by LVS (CI run of commit 41b788b).
 
 FPN on the extracted core is above the schematic's by 20 to 50 % at every corner (doc/corners.md). Over 100 seeds at tt it is 0.346 mV against 0.286 mV on the schematic, while the device-by-device budget of `make alpha` gives about 0.29 mV on both. Where the rest comes from was not traced.
 
@@ -94,7 +100,7 @@ The real-number model of the channel is model/tulca_channel.sv, with the line se
 
 `make alpha` measures alpha and the device-by-device FPN budget at tt and ss_cold and writes doc/alpha.md. It runs one dark line for each device of the channel and takes about 10 minutes on two cores.
 
-`make sarbench` plays the wafer tester's trim search in Icarus, with the search logic driving the channel model at the typical corner's parameters (tests/cases/model_tt.par). Each of its 23 cases sweeps all 64 codes to find the expected one, and the bench prints a line for each case and the count of failing cases. It takes about 12 minutes on two cores.
+`make sarbench` plays the wafer tester's trim search in Icarus, with the search logic driving the channel model at the typical corner's parameters (tests/cases/model_tt.par). Each of its 23 cases sweeps all 64 codes to find the expected one, and the bench prints a line for each case and the count of failing cases. It takes a few seconds.
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 24 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes.
 
-All figures in this sheet come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 7c918fb unless a row names another run. That run simulates the core as extracted from its layout (capacitance only, doc/layout.md) with the pixel's schematic. doc/corners.md sets every row at each corner against the schematic.
+All figures in this sheet come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 41b788b unless a row names another run. That run simulates the core as extracted from its layout (capacitance only) with the pixel's schematic, so every transistor figure below is extracted unless it says schematic. The note "Every row at each corner, schematic against extracted" sets every row at each corner against the schematic.
 
 ## Pins
 
@@ -67,9 +67,11 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 | Trim code chosen | 29 | 36 | 40 | 23 | 36 | |
 | Settling to 1 mV on 2 pF (ns) | | 69.2 | 78.5 | | | 100 |
 | Wake-up to 1 mV (us) | | 1.78 | | | | 2 |
-| Read noise at 85 C, estimate, runs of commit 574ad4c (uV rms) | 457 | 448 | 448 | 469 | 447 | 700 |
+| Read noise at 85 C, estimate (uV rms) | 457 | 448 | 448 | 469 | 447 | 700 |
 | Active power (uW) | 96.6 | | | | | 150 |
 | AZ loop phase margin (deg) | 118 | 104 | 116 | 122 | 117 | 45 min |
+| Model against transistors over the ramp (mV) | 0.19 | 0.33 | 0.22 | 0.20 | 0.15 | 2 |
+| CDS gain window (V/V) | 0.700 | 0.698 | 0.689 | 0.698 | 0.706 | 0.65 to 0.75 (project) |
 | Clamp current during auto-zero (uA) | 0.78 | 0.65 | 0.78 | 0.97 | 0.64 | 0.5 to 2 (project) |
 | Dark spread of six lines after a lit one (mV) | 0.055 | 0.053 | 0.078 | 0.063 | 0.053 | 1 (project) |
 | Worst D - G at the end of auto-zero, codes 0, 32, 63 (mV) | 0.003 | 0.056 | 0.029 | 0.001 | 0.046 | 10 (project) |
@@ -78,9 +80,9 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 | Eclipse: lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing (mV) | 211 | 60 | 156 | 368 | 155 | 0 min (project) |
 | Anti-eclipse clamp loop phase margin (deg) | 68 | 69 | 71 | 67 | 74 | 45 min (project) |
 
-The CI run holds settling, wake-up and active power only at the corners that their rows name. At the others, and on the schematic, see doc/corners.md.
+The smallest margins are the linear range at ss_cold (84 mV over its floor), settling at ss_hot (21.5 ns), wake-up at ss_cold (0.22 us), the gain window at ss_hot (39 mV/V) and the clamp current at sf_cold (0.14 uA). The CI run holds settling, wake-up and active power only at the corners that their rows name. At the others, and on the schematic, see the note "Every row at each corner, schematic against extracted".
 
-FPN on the extracted core is 20 to 50 % above the schematic's at every corner. Over 100 seeds at tt it is 0.346 mV on the extracted core and 0.286 mV on the schematic (`signoff sim signoff/tulca.toml fpn --corner tt --samples 100`, with and without --schematic, on commit 7c918fb), while the device-by-device budget (doc/alpha.md) gives about 0.29 mV on both netlists. The rest has not been traced. Alpha, the share of a threshold shift of source I that reaches the bus, is 0.174 at tt and 0.176 at ss_cold on the schematic (doc/alpha.md), against 0.48 and 0.53 before source I was degenerated.
+FPN on the extracted core is 20 to 50 % above the schematic's at every corner. Over 100 seeds at tt it is 0.346 mV on the extracted core and 0.286 mV on the schematic (`signoff sim signoff/tulca.toml fpn --corner tt --samples 100`, with and without --schematic, on commit 7c918fb), while the device-by-device budget (the note "Alpha and FPN budget") gives about 0.29 mV on both netlists. The rest has not been traced. Alpha, the share of a threshold shift of source I that reaches the bus, is 0.174 at tt and 0.176 at ss_cold on the schematic (same note), against 0.48 and 0.53 before source I was degenerated.
 
 The linear ranges at tt, ss_hot, ff_hot and sf_cold end at the last point of the ramp, so the true range is at least that. At ss_cold the column sink leaves saturation beyond about 380 mV of swing.
 
@@ -179,7 +181,21 @@ The band runs from 10 kHz, below which the double sampling removes the noise, to
 
 These figures, and the read-noise row of the performance table, come from `signoff sim signoff/tulca.toml noise --corner CORNER` at each corner on commit 574ad4c, on the extracted core with the pixel's schematic. ss_cold and ss_hot agree because the row runs both at 85 C and the same supply.
 
-## Not done yet
+## Real-number model
 
-- The real-number model and its agreement with the transistors.
-- The trim search's own bench, reset test and routed flow.
+model/tulca_channel.sv is a timed real-number SystemVerilog model of one channel for system simulation. It takes the same clocks and trim code as the transistor channel, the photocurrent and a threshold shift of source I as real inputs, and gives PIX and BUS as reals. It reads its parameters at time 0 from a file named by +tulca_parameters, which the model bench (benches/model.py) writes from block simulations at one corner:
+
+| Part of the model | Taken from |
+|---|---|
+| pixel reset levels, charge-to-voltage curve and SEL kick | two lines of the channel at 2.5 and 130 nA, PIX probed |
+| pixel follower and buffer, PIX to VS | DC sweep of PIX in the auto-zero state |
+| COUT and G during auto-zero at each code, and the unloaded DAC taps | operating points at all 64 codes, with and without I flowing into the DAC |
+| alpha | a test current into PBIAS, 0.19 to 0.21 at G over the corners |
+| share of VS reaching G, and G's steps at the end of auto-zero and as RD rises | the two lines, G and VS probed |
+| follower M with its bus sink, G to BUS, and the bus time constant | DC sweep of G forced in the read state, and a 1 uA test current at BUS |
+
+Over the transistor ramp (0 to 100 nA in 5 nA steps, trim code 32) the model stays within 0.19 mV at tt and 0.33 mV at ss_cold of the transistors (model_agreement above). It does not model power-down and wake-up, the late-read droop of G, noise, or the anti-eclipse clamp. The long records on the model (the note "Long records on the channel model", `make model-records`, parameters from commit f5adbc0) give a linear range at 1 mV steps of 393 mV at ss_cold and 499 mV or more at the other corners, and a trim of 1000 columns with the measured FPN held every column within 2.1 mV of 0.45 V at every corner, with codes 23 to 40.
+
+## Logic
+
+The trim search meets its rows: 23 self-checking cases around the model with no failure (sarbench), no unknown output after reset in Icarus (sarreset), and no routing violation with 0.25 ns of worst slack (hold at the slow corner) through the stock OpenROAD flow on sky130hd at a 20 ns tester clock, slow and fast corners with a 5 % derate (sarflow, CI run of commit 41b788b).
