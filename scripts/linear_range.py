@@ -26,6 +26,20 @@ def fit(points):
     return slope, worst
 
 
+# LONGEST RANGE WITHIN THE LIMIT
+# A range needs three points before its fit can leave a residual. The span is signed,
+# so a bus that falls with light never counts as linear.
+def longest_range(points):
+    """(swing, slope, INL in %) of the longest range from the first point, or None."""
+    best = None
+    for end in range(2, len(points)):
+        slope, worst = fit(points[:end + 1])
+        span = slope * (points[end][0] - points[0][0])
+        if span > 0 and worst <= INL_LIMIT * span:
+            best = (points[end][0] - points[0][0], slope, 100 * worst / span)
+    return best
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
@@ -41,15 +55,7 @@ def main():
     if abs(points[0][0]) > DARK_VOLTS:
         fail(f"first point is at {points[0][0] * 1000:g} mV swing, not dark")
 
-    # LONGEST RANGE WITHIN THE LIMIT
-    # A range needs three points before its fit can leave a residual. The span is signed,
-    # so a bus that falls with light never counts as linear.
-    best = None
-    for end in range(2, len(points)):
-        slope, worst = fit(points[:end + 1])
-        span = slope * (points[end][0] - points[0][0])
-        if span > 0 and worst <= INL_LIMIT * span:
-            best = (points[end][0] - points[0][0], slope, 100 * worst / span)
+    best = longest_range(points)
     if best is None:
         fail("no range of three or more points from dark is within the INL limit")
 

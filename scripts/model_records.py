@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import columns  # noqa: E402
-from linear_range import INL_LIMIT, fit  # noqa: E402
+from linear_range import longest_range  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold")
 TARGET_MV = 4.0     # the specification's limit on the dark error after the trim
@@ -32,12 +32,7 @@ def linear_range(points):
     for (left, _), (right, _) in zip(points, points[1:]):
         if right <= left:
             fail(f"swing {right:g} V appears twice")
-    best = None
-    for end in range(2, len(points)):
-        slope, worst = fit(points[:end + 1])
-        span = slope * (points[end][0] - points[0][0])
-        if span > 0 and worst <= INL_LIMIT * span:
-            best = (points[end][0] - points[0][0], slope, 100 * worst / span)
+    best = longest_range(points)
     if best is None:
         fail("no range of three or more points from dark is within the INL limit")
     return best
