@@ -159,6 +159,24 @@ def echo(name, index, vector):
     return f"let value = {vector}\necho \"{name} {index} $&value\" >> records.dat"
 
 
+def photocurrent_deck(common, saves, body):
+    """Lines of the whole channel with the photocurrent over the integration, one run a line."""
+    return f"""{common}
+.include line.inc
+* PHOTOCURRENT over the 1 us integration
+.param iphoto=0
+iphoto PIX 0 PWL(0 0 1010n 0 1012n {{iphoto}} 2010n {{iphoto}} 2012n 0)
+
+.control
+set num_threads=1
+save {saves}
+echo "" > records.dat
+{body}
+.endc
+.end
+"""
+
+
 def line_deck(common):
     samples = [1013e-9 + 40e-9 * step for step in range(25)] + [2009e-9]
     probes = {"first": 4.009e-6, "stepped": 5.059e-6, "read": 6.655e-6}
@@ -175,20 +193,7 @@ def line_deck(common):
     body = "\n".join(lines)
     expected = [("integration", 100 * run + index) for run in (0, 1) for index in range(len(samples))]
     expected += [(f"{vector}_{name}", run) for vector in ("pix", "gate", "vs") for name in probes for run in (0, 1)]
-    return f"""{common}
-.include line.inc
-* PHOTOCURRENT over the 1 us integration
-.param iphoto=0
-iphoto PIX 0 PWL(0 0 1010n 0 1012n {{iphoto}} 2010n {{iphoto}} 2012n 0)
-
-.control
-set num_threads=1
-save PIX {G} {VS}
-echo "" > records.dat
-{body}
-.endc
-.end
-""", samples, expected
+    return photocurrent_deck(common, f"PIX {G} {VS}", body), samples, expected
 
 
 def front_deck(common, low, high):
@@ -279,20 +284,7 @@ def ramp_deck(common):
                   echo("signal", index, f"signal_{index}"), echo("level", index, f"level_{index}"),
                   echo("bus", index, f"out_{index}")]
     body = "\n".join(lines)
-    return f"""{common}
-.include line.inc
-* PHOTOCURRENT over the 1 us integration
-.param iphoto=0
-iphoto PIX 0 PWL(0 0 1010n 0 1012n {{iphoto}} 2010n {{iphoto}} 2012n 0)
-
-.control
-set num_threads=1
-save bus PIX
-echo "" > records.dat
-{body}
-.endc
-.end
-"""
+    return photocurrent_deck(common, "bus PIX", body)
 
 
 def simulate(run, name, text):

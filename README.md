@@ -104,7 +104,7 @@ The real-number model of the channel is model/tulca_channel.sv, with the line se
 
 ## Tools
 
-- `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay on signoff/pending the run ends SIGNOFF OPEN.
+- `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS in the CI runs of commits 41b788b and 1afa714, with signoff/pending empty.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 and Yosys with read_slang, as installed on the machine.
 - The SKY130 PDK under $PDK_ROOT (sky130A) and Magic 8.3, as installed on the machine.
 - OpenROAD, KLayout and the OpenROAD flow scripts under $FLOW_HOME, as installed on the machine, for the trim search's layout.
