@@ -71,21 +71,22 @@ print clamp_shift_mv cout_az gate_az
 set clamp_shift_mv = "$&clamp_shift_mv"
 
 * LATE READ
-* The second sample is held 20 us. COUT must not drift from its value at 1.5 us.
-alterparam tsecond=20u
+* The second sample is held 24 us, the last read of a 480-column array in two banks.
+* COUT must not drift from its value at 1.5 us.
+alterparam tsecond=24u
 alterparam iphoto=0
 alterparam itest=1u
 reset
-tran 2n 25.5u 0 20n
+tran 2n 29.5u 0 20n
 meas tran cout_early find v(xchannel.xcore.cout) at=6.555u
-meas tran cout_late find v(xchannel.xcore.cout) at=25.055u
+meas tran cout_late find v(xchannel.xcore.cout) at=29.055u
 let late_read_mv = 1000 * (cout_late - cout_early)
 print late_read_mv
 
 * CLAMP CURRENT
 * Only source I may flow through S2 into the DAC during auto-zero.
 meas tran vclamp_unloaded find v(xchannel.xcore.vclamp) at=11.9u
-meas tran vclamp_loaded find v(xchannel.xcore.vclamp) at=24.9u
+meas tran vclamp_loaded find v(xchannel.xcore.vclamp) at=28.9u
 let dac_kohm = (vclamp_loaded - vclamp_unloaded) / 1u / 1k
 let clamp_ua = $clamp_shift_mv / dac_kohm
 print dac_kohm clamp_ua

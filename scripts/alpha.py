@@ -241,12 +241,54 @@ def kit_coefficients(header):
     return coefficients
 
 
-def sigma(device, coefficients):
+# The kit scales the threshold draw of some MOS models once more by a factor of W and L in their
+# delvto, which matters for short and narrow switches (2.4 times for nfet_01v8 at 1/0.15).
+FACTOR = re.compile(r"delvto\s*=\s*\{\s*swx_vth\s*\*\s*([-+*/().0-9eEwl ]+)\}")
+
+
+def kit_factors(header):
+    """W and L factors on the mismatch draw, by model, from the models_fet.spice that the header includes."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise Refusal(f"cannot read {header}: {error.strerror}") from None
+    match = re.search(r'(?im)^\s*\.include\s+"?([^"\s]*models_fet\.spice)', text)
+    if not match:
+        raise Refusal(f"{header} does not include models_fet.spice")
+    try:
+        models = Path(match[1]).read_text()
+    except OSError as error:
+        raise Refusal(f"cannot read {match[1]}: {error.strerror}") from None
+    factors = {}
+    for name, body in re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", models):
+        name = name.lower()
+        draw = re.search(r"(?im)^\+\s*swx_vth\s*=\s*\{([^}]*)\}", body)
+        scale = FACTOR.search(body)
+        if draw and scale and f"sw_mm_vth0_{name}" in draw[1].lower():
+            factors[name] = scale[1].strip()
+    return factors
+
+
+def factor(device, factors):
+    expression = factors.get(device["model"])
+    if expression is None or device["kind"] == "resistor":
+        return 1.0
+    try:
+        value = eval(expression, {"__builtins__": {}}, {"w": device["w"], "l": device["l"]})
+    except (ArithmeticError, NameError, SyntaxError) as error:
+        raise Refusal(f"cannot evaluate the kit's factor {expression!r}: {error}") from None
+    if not 0.5 < value < 5:
+        raise Refusal(f"the kit's factor {expression!r} gives {value} for {device['device']}")
+    return value
+
+
+def sigma(device, coefficients, factors=None):
     """One sigma of the device's mismatch: V of threshold for a MOS, the fraction of the body for a resistor."""
     key = (f"sw_mm_vth0_{device['model']}" if device["kind"] != "resistor" else f"sw_mm_{RESISTOR}")
     if key not in coefficients:
         raise Refusal(f"no mismatch coefficient {key} in the kit")
-    return coefficients[key] / math.sqrt(device["w"] * device["l"] * device["mult"])
+    plain = coefficients[key] / math.sqrt(device["w"] * device["l"] * device["mult"])
+    return plain * factor(device, factors or {})
 
 
 # DECK
@@ -314,13 +356,13 @@ def read_log(text, targets):
     return values
 
 
-def budget(targets, values, coefficients):
+def budget(targets, values, coefficients, factors=None):
     """Each device's bus response to one step and its share of the dark-level sigma."""
     rows = []
     nominal = values["bus_nominal"]
     for index, device in enumerate(targets):
         response = values[f"bus_{index}"] - nominal
-        spread = sigma(device, coefficients)
+        spread = sigma(device, coefficients, factors)
         if device["kind"] == "resistor":
             body, head = values[f"body_{index}"], values[f"head_{index}"]
             if body <= 0 or head < 0:
@@ -473,8 +515,9 @@ def measure():
     cells = subcircuits(text + "".join(level for _, level in above))
     targets = devices(cells, paths(cells))
     coefficients = kit_coefficients(header)
+    factors = kit_factors(header)
     for device in targets:
-        sigma(device, coefficients)
+        sigma(device, coefficients, factors)
     (run / "cells_shifted.spice").write_text(shifted_netlist(text, targets))
     levels = []
     for name, level in above:
@@ -495,7 +538,7 @@ def measure():
         raise Refusal(f"ngspice reported {errors[0]!r} (see {run}/alpha.log)")
 
     # RESULTS
-    rows = budget(targets, read_log(log, targets), coefficients)
+    rows = budget(targets, read_log(log, targets), coefficients, factors)
     write_data(run / "alpha.dat", rows)
     print(f"alpha = {alpha_of(rows):.4g}")
     print(f"budget_mv = {total_uv(rows) / 1000:.4g}")

@@ -35,6 +35,14 @@ def coefficients():
         return alpha.kit_coefficients(header)
 
 
+def factors(models="alpha_models_fet.spice"):
+    with tempfile.TemporaryDirectory() as folder:
+        header = os.path.join(folder, "header.spice")
+        with open(header, "w") as handle:
+            handle.write(f".include {os.path.join(CASES, models)}\n")
+        return alpha.kit_factors(header)
+
+
 def targets():
     cells = alpha.subcircuits(case("alpha_cells.spice"))
     return alpha.devices(cells, alpha.paths(cells))
@@ -114,6 +122,27 @@ class Budget(unittest.TestCase):
         ohms = math.hypot(0.0206 / math.sqrt(35) * 1e5, 0.063 / math.sqrt(0.35) * 1e3)
         self.assertAlmostEqual(rows["leaf_a.xr"]["sigma"], ohms, places=6)
         self.assertAlmostEqual(rows["leaf_a.xr"]["contribution_uv"], 0.2 * ohms, places=6)
+
+    def test_kit_factor_on_nfet(self):
+        found = factors()
+        self.assertEqual(sorted(found), ["sky130_fd_pr__nfet_01v8"])
+        switch = {"device": "s2", "model": "sky130_fd_pr__nfet_01v8", "kind": "mos", "w": 1.0, "l": 0.15, "mult": 1}
+        # (0.008*8/0.15+0.992)*(0.035*7+0.965)*(0.001*56/0.15+0.999) = 1.4187 * 1.21 * 1.3723
+        self.assertAlmostEqual(alpha.factor(switch, found), 2.3557, places=3)
+        plain = 3.356e-3 / math.sqrt(0.15)
+        self.assertAlmostEqual(alpha.sigma(switch, coefficients(), found), 2.3557 * plain, places=6)
+        unit = dict(switch, w=4.0, l=16.0)
+        self.assertAlmostEqual(alpha.factor(unit, found), 1.0220, places=3)
+        pmos = dict(switch, model="sky130_fd_pr__pfet_01v8")
+        self.assertEqual(alpha.factor(pmos, found), 1.0)
+
+    def test_kit_factor_needs_the_models(self):
+        with self.assertRaisesRegex(alpha.Refusal, "does not include models_fet.spice"):
+            factors("alpha_log.txt")
+        garbled = {"sky130_fd_pr__nfet_01v8": "(0.008*8/l+"}
+        switch = {"device": "s2", "model": "sky130_fd_pr__nfet_01v8", "kind": "mos", "w": 1.0, "l": 0.15, "mult": 1}
+        with self.assertRaisesRegex(alpha.Refusal, "cannot evaluate"):
+            alpha.factor(switch, garbled)
 
     def test_alpha_and_total(self):
         rows = self.rows()
