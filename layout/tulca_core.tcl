@@ -869,8 +869,8 @@ proc azstage {y0} {
     vwire m2 25.7 $yn $yp 0.4
 
     # S2 AND M
-    device xs2 sky130_fd_pr__nfet_01v8 33.0 $yn {w 1 l 0.15 nf 1 m 1 guard 0}
-    set pad [pad_y n 1]
+    device xs2 sky130_fd_pr__nfet_01v8 33.0 $yn {w 2 l 0.15 nf 1 m 1 guard 0}
+    set pad [pad_y n 2]
     foreach sign {-1 1} {
         rect m1 32.855 [expr {$yn + $sign * $pad - 0.115}] 34.15 [expr {$yn + $sign * $pad + 0.115}]
     }
