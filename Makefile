@@ -116,13 +116,21 @@ datasheet:
 CORNER_LIST := tt,ss_cold,ss_hot,ff_hot,sf_cold
 ROW_BENCHES := cds azcodes ramp trim settle wakeup noise power azloop ecloop eclipse
 EXTRACTED_RUN ?= the last make signoff in this tree
+FPN_SEEDS := 1 2 3 4 5
 corners:
 	test -s build/signoff/tulca/spec/values.csv || { echo "make: no signoff run in build/signoff/tulca" >&2; exit 1; }
 	signoff sim signoff/tulca.toml $(ROW_BENCHES) --corner $(CORNER_LIST) --schematic --samples 0 -j 4 --out build/corners/schematic
 	signoff sim signoff/tulca.toml fpn --corner $(CORNER_LIST) --schematic --samples 40 -j 4 --out build/corners/schematic_fpn
+	for seed in $(FPN_SEEDS); do \
+		signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed $$seed --schematic -j 4 --out build/corners/fpn_schematic_$$seed; \
+		signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed $$seed -j 4 --out build/corners/fpn_extracted_$$seed; \
+	done
 	python3 scripts/corner_table.py --schematic build/corners/schematic build/corners/schematic_fpn \
 		--extracted build/signoff/tulca --output doc/corners.md \
-		--runs "Schematic: signoff sim of the row benches at the five locked corners with --schematic, on commit $$(git rev-parse --short HEAD). Extracted: $(EXTRACTED_RUN)."
+		--runs "Schematic: signoff sim of the row benches at the five locked corners with --schematic, on commit $$(git rev-parse --short HEAD). Extracted: $(EXTRACTED_RUN)." \
+		--fpn-schematic $(foreach seed,$(FPN_SEEDS),build/corners/fpn_schematic_$(seed)) \
+		--fpn-extracted $(foreach seed,$(FPN_SEEDS),build/corners/fpn_extracted_$(seed)) \
+		--fpn-runs "signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed N, with and without --schematic, for N in $(FPN_SEEDS), on commit $$(git rev-parse --short HEAD)."
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI, on the extracted core.

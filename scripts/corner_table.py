@@ -77,6 +77,35 @@ def figure(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
 
+# FPN OVER SEED SETS
+# Each device's draw follows its place in the netlist, so sample N of the schematic and of the
+# extraction are unrelated draws, and one 40-seed sigma of each differs by sampling alone.
+def seed_sets(folders, corner="tt"):
+    """The fpn sigma of each run folder at the corner, one folder a seed set."""
+    sigmas = []
+    for folder in folders:
+        values = read_values([folder])
+        if ("fpn", corner) not in values:
+            fail(f"{folder} holds no fpn figure at {corner}")
+        sigmas.append(values[("fpn", corner)])
+    return sigmas
+
+
+def pooled(sigmas):
+    """Root mean square of equal-sized sets' sigmas, the pooled sigma of all their samples."""
+    return math.sqrt(sum(value ** 2 for value in sigmas) / len(sigmas))
+
+
+def seed_table(schematic, extracted):
+    if len(schematic) != len(extracted) or len(schematic) < 2:
+        fail("the seed sets need two or more folders on each netlist, as many on each")
+    lines = ["| Seed set | Schematic (mV rms) | Extracted (mV rms) |", "|---|---|---|"]
+    for number, (left, right) in enumerate(zip(schematic, extracted), start=1):
+        lines.append(f"| {number} | {left:.4g} | {right:.4g} |")
+    lines.append(f"| pooled | {pooled(schematic):.4g} | {pooled(extracted):.4g} |")
+    return lines
+
+
 def table(rows, schematic, extracted):
     lines = ["| Row | Limit | Netlist | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
@@ -98,8 +127,13 @@ def main():
     parser.add_argument("--extracted", nargs="+", required=True, help="run folders on the extracted core")
     parser.add_argument("--output", required=True)
     parser.add_argument("--runs", required=True, help="the commands and commit that made the run folders")
+    parser.add_argument("--fpn-schematic", nargs="+", help="fpn run folders at tt on the schematic, one a seed set")
+    parser.add_argument("--fpn-extracted", nargs="+", help="fpn run folders at tt on the extracted core, one a seed set")
+    parser.add_argument("--fpn-runs", help="the command and commit that made the seed sets")
     arguments = parser.parse_args()
 
+    if bool(arguments.fpn_schematic) != bool(arguments.fpn_extracted) or bool(arguments.fpn_schematic) != bool(arguments.fpn_runs):
+        fail("--fpn-schematic, --fpn-extracted and --fpn-runs go together")
     rows = read_rows(arguments.config)
     schematic = read_values(arguments.schematic)
     extracted = read_values(arguments.extracted)
@@ -122,11 +156,17 @@ def main():
         "The schematic lines simulate every block of the channel from its SPICE netlist, without wire "
         "loads. The extracted lines simulate the core as extracted from its layout (capacitance only) "
         "and the pixel from its schematic, which is not drawn. Each bench ran at every locked corner, "
-        "also where its row holds fewer. FPN is the sigma over 40 fixed seeds.",
+        "also where its row holds fewer. FPN is the sigma over 40 fixed seeds, which carries about 11 % "
+        "of sampling error. Each device's draw follows its place in the netlist, so the two netlists "
+        "draw their devices differently, and one seed set of each differs by sampling alone.",
         "",
         *table(rows, schematic, extracted),
         "",
     ]
+    if arguments.fpn_schematic:
+        text += ["## FPN over several seed sets at tt", "",
+                 arguments.fpn_runs, "",
+                 *seed_table(seed_sets(arguments.fpn_schematic), seed_sets(arguments.fpn_extracted)), ""]
     if absent:
         text += [f"No figure in these runs, because their parts are not built: {', '.join(absent)}.", ""]
     Path(arguments.output).write_text("\n".join(text))
