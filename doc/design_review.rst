@@ -257,3 +257,68 @@ The circuits as changed for L1 to L3 (the complementary S1, the degenerated sour
      - minor
      - As L6.
      - read_noise
+
+Review of the first release
+---------------------------
+
+The first release was tried by four reviewers who had no part in it, on scratch copies of the extracted core: cases that no bench runs, the drawn core read in Magic and KLayout, the model and the trim logic against cases of their own, and a trace of the FPN difference between the netlists. U4 to U7 concern the drawn core and are answered by the column tile, which is not built yet, so they stay open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The model integrates photocurrent while RST is high. Light during the frame reset at 20 nA gives +12.0 mV against the transistors at tt.
+     - serious
+     - The pixel of the model integrates only while RST is low.
+     - model_agreement, with the line lit through the frame reset only
+   * - U2
+     - The model holds G fixed through auto-zero, so a pixel still falling as the first sample ends is wrong: +3.6 mV at tt for 10 nA through the whole line, +8.1 mV for light that ends as AZ falls.
+     - serious
+     - The auto-zero loop is a first-order lag whose time constant is fitted to the ramp's offset at each corner.
+     - model_agreement, with the steady-light lines and the line whose light ends as AZ falls
+   * - U3
+     - The model leaves its tables silently (78 mV off at 200 nA), has no IBIAS input (-4.4 and +3.9 mV at 1.6 and 2.4 uA) and takes the hold and read steps at code 32 only.
+     - moderate
+     - A flag that the model bench reports where a level leaves the tables, IBIAS coefficients fitted at 20 % either side, the steps as functions of the code, and the omissions stated in the model.
+     - the model bench's flag count and its lines at codes 0 and 63
+   * - U4
+     - Nothing covers G and CH on met5. A 1.6 um met5 line over the G wire puts 7.1 fF on G, about 12 mV for each 1.8 V edge.
+     - serious
+     - A VSS plate on met5 over CH and the G wire, and met5 in the LEF's obstructions.
+     - open: the column tile
+   * - U5
+     - The macro cannot be placed from its LEF. There is no boundary, 14 of the 16 pins lie inside obstructions, and at that pitch one column's VDD strap touches the next one's PBIAS riser.
+     - serious
+     - A drawn boundary, row-wide signals on abutting tracks, the other pins at the top or bottom edge, and an array cell under DRC and LVS.
+     - open: the column tile
+   * - U6
+     - The strip is 75 um wide against a 14 um pixel pitch.
+     - serious
+     - The core as a tile two pixel pitches wide.
+     - open: the column tile
+   * - U7
+     - One antenna violation, on RD (met3 ratio 482 against 400).
+     - moderate
+     - A diode or a met4 jumper, and Magic's antenna check as a make target.
+     - open: the column tile
+   * - U8
+     - Settling at ss_hot takes 96.9 ns with IBIAS 30 % low and 103.1 ns with 10 ns clock edges as well.
+     - moderate
+     - The bus sink has fourteen units instead of twelve, and a project row holds settling at ss_hot with IBIAS at 1.4 uA and 10 ns edges.
+     - settling_bias_margin
+   * - U9
+     - VCLAMP is a fraction of VDD, so supply ripple during auto-zero reaches every column of a row at 0.31 V/V.
+     - moderate
+     - The clean-reference mode: the string's top on a port VREF.
+     - dark_supply and supply_step_az at every corner
+   * - U10
+     - The FPN difference between the netlists was sampling spread, because signoff draws each device by its place in the netlist. The budget script left out the kit's extra W and L factor on nfet_01v8 mismatch, which underrates S2 by 2.4 times.
+     - minor
+     - The documents no longer claim that extraction raises the FPN, and the corner table pools five seed sets on each netlist at tt. scripts/alpha.py takes the factor from the kit's model file, and S2 is 2 um wide.
+     - tests/test_alpha.py, the pooled FPN in the note "Every row at each corner, schematic against extracted", fpn at every corner
