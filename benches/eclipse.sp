@@ -14,8 +14,19 @@ iwhole PIX 0 {iwhole}
 set num_threads=1
 save bus PIX xchannel.column xchannel.xcore.eclipse
 
+* PHOTODIODE SIDEWALL CHARGE
+* ngspice builds a diode's sidewall charge above FCS x PHP from the bottom junction's F1, so the
+* kit's photodiode (PHP 0.2 V) gains 0.24 fC at 0.1 V forward, and a pixel driven past ground
+* can stall there with no solution for a short step. PHP and TPHP are raised by the ratio that
+* makes the two F1 terms equal at every temperature. With MJSW 0.0009 this moves the sidewall
+* capacitance by under 0.1 %. reset reloads the deck, so the change follows every reset.
+set sidewall_model = xchannel.xpixel.xdiode:ndiode
+set sidewall_php = 0.83733
+set sidewall_tphp = 0.0014113
+
 * Vectors made before the first analysis live in the constants plot and survive every run.
 compose wholes values 0.1u 0.3u 1u 3u 10u
+let sidewall_set = 0
 let lits = vector(3)
 let swings = vector(3)
 let lit_bus = vector(3)
@@ -38,6 +49,8 @@ while k < 3
   alterparam ilit = $&current
   alterparam iwhole = 0
   reset
+  altermod $sidewall_model php=$sidewall_php tphp=$sidewall_tphp
+  let sidewall_set = @$sidewall_model[php]
   tran 2n 6.8u 0 20n
   meas tran signal find v(PIX) at=4.01u
   meas tran level find v(PIX) at=6.655u
@@ -62,6 +75,8 @@ while k < 5
   alterparam ilit = 0
   alterparam iwhole = $&current
   reset
+  altermod $sidewall_model php=$sidewall_php tphp=$sidewall_tphp
+  let sidewall_set = @$sidewall_model[php]
   tran 2n 6.8u 0 20n
   meas tran out find v(bus) at=6.655u
   let whole_bus[k] = out
@@ -77,6 +92,10 @@ let lowest_mv = 1000 * vecmin(whole_bus)
 let eclipse_mv = lowest_mv - bus_300_mv
 * how far a dark column line sits above the clamp's level in the second sample
 let dark_gap_mv = 1000 * dark_gap
+if sidewall_set < 0.8
+  echo "eclipse: the photodiode model $sidewall_model was not found, so its sidewall charge is unchanged"
+  let eclipse_mv = -1000
+end
 if abs(high_swing - 0.3) > 0.02
   echo "eclipse: the second lit line reads $&scale_swing_mv mV of swing, not 300 mV"
   let eclipse_mv = -1000
