@@ -7,9 +7,9 @@ xref IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.5
 xfilter IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=20.4
 
 * PMOS REFERENCE BRANCH
-* one NMOS unit mirrors IBIAS into the PMOS diode
-xmirror CUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcut PBIAS PDB CUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The branch also runs in power-down, so PBIAS never leaves its level. Pulled to VDD, it took 2.75 us
+* to come back at ss_cold, because 2 uA slews several pF of gate.
+xmirror PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS diode, two units (6/15, 90 um2, about 0.4 % each) for the 2 uA branch
 xdiode1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdiode2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -20,11 +20,20 @@ xloadref NLOAD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=
 xloaddiode NLOAD NLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * POWER DOWN
-* PD cuts the PMOS branch and pulls PBIAS and NLOAD to their off rails. The IBIAS diode keeps NBIAS charged.
+* PD pulls NLOAD low, which stops the column load and the anti-eclipse replica. NLOAD is a small
+* line and is back within a few hundred nanoseconds, long before the end of the first sample.
+xnloadoff NLOAD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* SINK KICK COMPENSATION
+* In power-down the bus sink's drain sits at VSS, and when PARK turns on it rises, so the sink units
+* leave triode and push about 0.6 pC onto NBIAS. This gate, 3.5 sink units in area, takes the
+* same charge back as PDX falls and its channel forms. Three units left +9 mV on NBIAS and four
+* left -8 mV at ss_cold, and tt and ff_hot split the same way.
 xpdbn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdbp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpbiasoff PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnloadoff NLOAD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdxn PDX PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdxp PDX PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkick PDX NBIAS PDX VSS sky130_fd_pr__nfet_01v8 w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * ANTI-ECLIPSE LEVEL
 * Dark replica of the pixel and column line, less 0.1 V, for the clamp in tulca_colload.

@@ -573,7 +573,7 @@ proc bias {y0} {
 # NMOS REFERENCE
 # Both units take the slot's gate vias onto the NBIAS line and their source onto the VSS line like
 # the sink units. The IBIAS diode's drain leaves to the left on met2 to the filter. The mirror's
-# drain (CUT) crosses the column on met3, because NBIAS holds met2 at x 20.
+# drain (PBIAS) crosses the column on met3, because NBIAS holds met2 at x 20.
 proc bias_reference {y0} {
     set xc $::sink_x
     set unit {w 4 l 16 nf 1 m 1 guard 0}
@@ -602,35 +602,65 @@ proc bias_reference {y0} {
     stack m2 m4 $xc $nbias_y
     net_label IBIAS m2 6.5 [expr {$::bias_ibias - 0.15}] 7.5 [expr {$::bias_ibias + 0.15}]
 
-    # CUT across the column
+    # PBIAS across the column
     via m2 [expr {$xc - 8.145}] $top
     hwire m3 [expr {$xc - 8.145}] 31.5 $top
     via m2 31.5 $top
     hwire m2 31.5 47.5 $top
     via m2 47.5 $top
-    set ::bias_cut_y $top
+    set ::bias_mirror_y $top
+
+    # KICK COMPENSATION
+    # One 14/16 gate between the anti-eclipse level and the bias switches, its bottom gate contact
+    # on met4 to the NBIAS line and both strips on PDX, which comes down on met4 from the gate row.
+    set xk 50.0
+    set yk [expr {$y0 + 80.0}]
+    set pad [pad_y n 14]
+    device xkick sky130_fd_pr__nfet_01v8 $xk $yk {w 14 l 16 nf 1 m 1 guard 0}
+    via m1 [expr {$xk - 8.145}] $yk
+    via m1 [expr {$xk + 8.145}] $yk
+    hwire m2 [expr {$xk - 8.145}] [expr {$xk + 8.145}] $yk
+    stack m1 m4 $xk [expr {$yk - $pad}]
+    hwire m4 $xc $xk [expr {$yk - $pad}] 0.5
+    stack m2 m4 $xc [expr {$yk - $pad}]
+    set ::bias_kick_x 56.3
+    set ::bias_kick_y $yk
+    stack m2 m4 $::bias_kick_x $yk
+
+    # substrate tap on the right, up to the VSS rail of the gate row
+    ptap_column 59.8 [expr {$yk - 7.0}] [expr {$yk + 7.0}]
+    via li 59.8 [expr {$yk + 6.5}]
+    vwire m1 59.8 [expr {$yk + 6.5}] [expr {$y0 + 101.0}] 0.29
+    via m1 59.8 [expr {$y0 + 101.0}]
 }
 
 # POWER DOWN AND COLUMN-LOAD GATE LINE
-# A gate row with the PD inverter, the NLOAD pull-down, the PBIAS pull-up and the cut switch, then
-# the column-load diode and its PMOS beside it, turned to share the row's rails. PBIAS leaves upward
-# on met3 at x 59.5 to the gate line of the PMOS diodes.
+# A gate row with the PD inverter, the NLOAD pull-down and the inverter that drives PDX, then the
+# column-load diode and its PMOS beside it, turned to share the row's rails. PBIAS arrives from the
+# mirror on the top track and leaves upward on met3 at x 59.5 to the gate line of the PMOS diodes.
 proc bias_switches {y0} {
     set columns {
         {50.5 PD VSS PDB VDD PDB}
         {52.9 PD VSS NLOAD - -}
-        {55.3 PDB - - VDD PBIAS}
-        {57.7 PDB CUT PBIAS - - 1}
+        {55.3 PDB VSS PDX VDD PDX}
     }
-    set ys [gate_row $y0 $columns {CUT PD PDB NLOAD PBIAS} {xpdb xnloadoff xpbiasoff xcut}]
+    set ys [gate_row $y0 $columns {PDX PD PDB NLOAD PBIAS} {xpdb xnloadoff xpdx}]
     set yn [expr {$y0 + 4.0}]
     set yp [expr {$y0 + 12.6}]
 
-    # CUT and PD arrive from the left
-    vwire m3 47.5 [expr {[dict get $ys CUT] - 0.15}] $::bias_cut_y
-    hwire m3 47.35 57.73 [dict get $ys CUT]
+    # The row's well reaches over to the column-load PMOS, which has no tap of its own.
+    rect nwell 56.0 [expr {$y0 + 11.3}] 59.5 [expr {$y0 + 14.8}]
+
+    # PBIAS and PD arrive from the left
+    vwire m3 47.5 [expr {[dict get $ys PBIAS] - 0.15}] $::bias_mirror_y
+    hwire m3 47.35 59.75 [dict get $ys PBIAS]
     via m2 48.6 [dict get $ys PD]
     hwire m3 48.6 49.75 [dict get $ys PD]
+
+    # PDX down to the kick compensation
+    hwire m3 55.27 [expr {$::bias_kick_x + 0.25}] [dict get $ys PDX] 0.5
+    via m3 $::bias_kick_x [dict get $ys PDX]
+    vwire m4 $::bias_kick_x $::bias_kick_y [dict get $ys PDX] 0.5
 
     # COLUMN-LOAD GATE LINE
     device xloaddiode sky130_fd_pr__nfet_01v8 63.0 $yn {w 2 l 2 nf 1 m 1 guard 0}
@@ -653,7 +683,6 @@ proc bias_switches {y0} {
     # PBIAS onto the gate of the column-load PMOS; it goes on up at x 59.5 to the PMOS diodes
     set ::bias_pbias_y [dict get $ys PBIAS]
     set ::bias_pd_y [dict get $ys PD]
-    hwire m3 57.92 59.75 $::bias_pbias_y
     set pad [expr {$yp - [pad_y p 2]}]
     stack m1 m3 59.5 $pad
     hwire m1 59.5 60.6 $pad 0.23
