@@ -1,20 +1,20 @@
 * LINE SEQUENCE
 * One line every 6.8 us at the default timing, repeating, starting at tstart.
-* Clocks reach the channel through 1 kOhm with 2 ns edges.
+* Clocks reach the channel through 1 kOhm with edges of tedge.
 * frame reset 0.01-1.01 us, integration 1.01-2.01 us, first sample from 2.01 us with AZ high
 * for tfirst and CLP 20 ns longer, then, shifted by tfirst less 2 us: pixel reset 4.05-5.05 us,
 * second sample 5.06 us for tsecond, column read for tcolumn.
 * COL falls first and SEL and RD 20 ns later, so the bus is read before any of them moves.
-.param tstart=0 tfirst=2u tsecond=1.5u tcolumn=100n
+.param tstart=0 tfirst=2u tsecond=1.5u tcolumn=100n tedge=2n
 .param tshift={tfirst-2u} tcol={5.06u+tshift+tsecond} tread={tcol+tcolumn-5n} tline={tcol+tcolumn+140n}
 
-vrst_drive rst_drive 0 PWL(0 0 10n 0 12n {vdd} 1010n {vdd} 1012n 0 {4050n+tshift} 0 {4052n+tshift} {vdd} {5050n+tshift} {vdd} {5052n+tshift} 0 {tline} 0 r=0 td={tstart})
-vvrd_drive vrd_drive 0 PWL(0 {vdd} 10n {vdd} 12n 0 110n 0 112n {vdd} {4050n+tshift} {vdd} {4052n+tshift} 0 {4150n+tshift} 0 {4152n+tshift} {vdd} {tline} {vdd} r=0 td={tstart})
-vsel_drive sel_drive 0 PWL(0 0 2010n 0 2012n {vdd} {tcol+tcolumn+20n} {vdd} {tcol+tcolumn+22n} 0 {tline} 0 r=0 td={tstart})
-vaz_drive az_drive 0 PWL(0 0 2010n 0 2012n {vdd} {2010n+tfirst} {vdd} {2012n+tfirst} 0 {tline} 0 r=0 td={tstart})
-vclp_drive clp_drive 0 PWL(0 0 2010n 0 2012n {vdd} {2030n+tfirst} {vdd} {2032n+tfirst} 0 {tline} 0 r=0 td={tstart})
-vrd_drive rd_drive 0 PWL(0 0 {5060n+tshift} 0 {5062n+tshift} {vdd} {tcol+tcolumn+20n} {vdd} {tcol+tcolumn+22n} 0 {tline} 0 r=0 td={tstart})
-vcol_drive col_drive 0 PWL(0 0 {tcol} 0 {tcol+2n} {vdd} {tcol+tcolumn} {vdd} {tcol+tcolumn+2n} 0 {tline} 0 r=0 td={tstart})
+vrst_drive rst_drive 0 PWL(0 0 10n 0 {10n+tedge} {vdd} 1010n {vdd} {1010n+tedge} 0 {4050n+tshift} 0 {4050n+tshift+tedge} {vdd} {5050n+tshift} {vdd} {5050n+tshift+tedge} 0 {tline} 0 r=0 td={tstart})
+vvrd_drive vrd_drive 0 PWL(0 {vdd} 10n {vdd} {10n+tedge} 0 110n 0 {110n+tedge} {vdd} {4050n+tshift} {vdd} {4050n+tshift+tedge} 0 {4150n+tshift} 0 {4150n+tshift+tedge} {vdd} {tline} {vdd} r=0 td={tstart})
+vsel_drive sel_drive 0 PWL(0 0 2010n 0 {2010n+tedge} {vdd} {tcol+tcolumn+20n} {vdd} {tcol+tcolumn+20n+tedge} 0 {tline} 0 r=0 td={tstart})
+vaz_drive az_drive 0 PWL(0 0 2010n 0 {2010n+tedge} {vdd} {2010n+tfirst} {vdd} {2010n+tfirst+tedge} 0 {tline} 0 r=0 td={tstart})
+vclp_drive clp_drive 0 PWL(0 0 2010n 0 {2010n+tedge} {vdd} {2030n+tfirst} {vdd} {2030n+tfirst+tedge} 0 {tline} 0 r=0 td={tstart})
+vrd_drive rd_drive 0 PWL(0 0 {5060n+tshift} 0 {5060n+tshift+tedge} {vdd} {tcol+tcolumn+20n} {vdd} {tcol+tcolumn+20n+tedge} 0 {tline} 0 r=0 td={tstart})
+vcol_drive col_drive 0 PWL(0 0 {tcol} 0 {tcol+tedge} {vdd} {tcol+tcolumn} {vdd} {tcol+tcolumn+tedge} 0 {tline} 0 r=0 td={tstart})
 
 rrst rst_drive rst 1k
 rvrd vrd_drive vrd 1k
