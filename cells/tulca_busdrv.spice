@@ -1,7 +1,8 @@
 .subckt tulca_busdrv VDD VSS NBIAS RD PD COL COUT BUS
 
 * BUS SINK
-* 24 uA as twelve NMOS units of the bias chain (4/16 each), so its ratio error stays near 0.1 %
+* 28 uA as fourteen NMOS units of the bias chain (4/16 each), so its ratio error stays near 0.1 %.
+* Twelve units settled in 102 ns at ss_hot with IBIAS 30 % low and 10 ns clock edges.
 xsink1 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink2 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink3 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,6 +15,8 @@ xsink9 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.
 xsink10 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink11 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink12 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink13 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink14 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STEERING
 * The sink never stops while PD is low: RD moves its current between COUT and VDD.

@@ -416,12 +416,13 @@ proc gate_row {y0 columns tracks {names {}}} {
 }
 
 # BUS DRIVER
-# The twelve sink units stand in one column, all in one orientation, with a dummy at each end. The
-# slot in the middle is kept for the IBIAS diode of the bias block and the one under the top dummy for
-# the NMOS mirror that feeds the PMOS diodes, which sit with source I right above the column. The
-# steering switches and S4 sit under the column, their logic under those.
+# The fourteen sink units stand in one column, all in one orientation. The slot in the middle is kept
+# for the IBIAS diode of the bias block and the one under the top unit for the NMOS mirror that feeds
+# the PMOS diodes, which sit with source I right above the column. The end slots held dummies until
+# the sink needed two more units. Their edge error is the same in every column, so the trim takes it.
+# The steering switches and S4 sit under the column, their logic under those.
 set sink_x 20.0
-set sink_slots {dummy 1 2 3 4 5 6 ibias 7 8 9 10 11 12 mirror dummy}
+set sink_slots {13 1 2 3 4 5 6 ibias 7 8 9 10 11 12 mirror 14}
 
 proc sink_y {y0 slot} {expr {$y0 + 28.0 + 6.0 * $slot}}
 
@@ -477,8 +478,8 @@ proc busdrv {y0} {
     # SINK COLUMN
     set unit {w 4 l 16 nf 1 m 1 guard 0}
     set pad [pad_y n 4]
-    set first [sink_y $y0 1]
-    set last [sink_y $y0 13]
+    set first [sink_y $y0 0]
+    set last [sink_y $y0 15]
     set bottom [expr {[sink_y $y0 0] - 3.0}]
     set top [expr {[sink_y $y0 15] + 3.0}]
     vwire m1 [expr {$xc - 9.55}] $yr $last 0.5
@@ -489,20 +490,10 @@ proc busdrv {y0} {
         set role [lindex $::sink_slots $slot]
         if {$role in {ibias mirror}} continue
         set y [sink_y $y0 $slot]
-        set name [expr {$role eq "dummy" ? "xsinkdummy$slot" : "xsink$role"}]
-        device $name sky130_fd_pr__nfet_01v8 $xc $y $unit
+        device xsink$role sky130_fd_pr__nfet_01v8 $xc $y $unit
         rect m1 [expr {$xc + 8.26}] [expr {$y - 0.15}] [expr {$xc + 9.3}] [expr {$y + 0.15}]
-        if {$role eq "dummy"} {
-            via m1 [expr {$xc - 8.145}] $y
-            hwire m2 [expr {$xc - 8.305}] [expr {$xc + 9.55}] $y
-            via m1 [expr {$xc + 9.55}] $y
-            foreach sign {-1 1} {
-                rect m1 [expr {$xc - 7.98}] [expr {$y + $sign * $pad - 0.115}] [expr {$xc + 9.3}] [expr {$y + $sign * $pad + 0.115}]
-            }
-        } else {
-            rect m1 [expr {$xc - 9.3}] [expr {$y - 0.15}] [expr {$xc - 8.26}] [expr {$y + 0.15}]
-            foreach sign {-1 1} {via m1 $xc [expr {$y + $sign * $pad}]}
-        }
+        rect m1 [expr {$xc - 9.3}] [expr {$y - 0.15}] [expr {$xc - 8.26}] [expr {$y + 0.15}]
+        foreach sign {-1 1} {via m1 $xc [expr {$y + $sign * $pad}]}
     }
     net_label NBIAS m2 [expr {$xc - 0.15}] [sink_y $y0 7] [expr {$xc + 0.15}] [sink_y $y0 8]
 
