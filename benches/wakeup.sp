@@ -8,7 +8,7 @@ TULCA wake-up bench: PD released as the first sample of a dark line starts, for 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save bus xchannel.xcore.vclamp xchannel.xcore.pbias xchannel.xcore.nbias
+save bus xchannel.xcore.vclamp xchannel.xcore.pbias xchannel.xcore.nbias xchannel.xcore.nload vvdd#branch vbank#branch
 
 * Vectors made before the first analysis live in the constants plot and survive every run.
 compose coarse values 0.2u 0.3u 0.4u 0.5u 0.6u 0.7u 0.8u 0.9u 1u 1.1u 1.2u 1.3u 1.4u 1.5u 1.6u 1.7u 1.8u 1.9u 2u
@@ -24,7 +24,7 @@ let shortest = 0
 let settled = 1
 let k = 0
 let release = 2.01u
-let recovery = vector(3)
+let recovery = vector(4)
 
 * REFERENCE LINE, NEVER POWERED DOWN
 alterparam pdlevel=0
@@ -147,8 +147,10 @@ meas tran nbias_final find v(xchannel.xcore.nbias) at=7u
 let recovery[0] = vecmax(time * (abs(v(xchannel.xcore.vclamp) - vclamp_final) gt 1m))
 let recovery[1] = vecmax(time * (abs(v(xchannel.xcore.pbias) - pbias_final) gt 1m))
 let recovery[2] = vecmax(time * (abs(v(xchannel.xcore.nbias) - nbias_final) gt 1m))
+meas tran nload_final find v(xchannel.xcore.nload) at=7u
+let recovery[3] = vecmax(time * (abs(v(xchannel.xcore.nload) - nload_final) gt 1m))
 let k = 0
-while k < 3
+while k < 4
   if recovery[k] < release
     let recovery[k] = release
   end
@@ -157,7 +159,8 @@ end
 let vclamp_us = (recovery[0] - release) * 1e6
 let pbias_us = (recovery[1] - release) * 1e6
 let nbias_us = (recovery[2] - release) * 1e6
-print vclamp_us pbias_us nbias_us
+let nload_us = (recovery[3] - release) * 1e6
+print vclamp_us pbias_us nbias_us nload_us
 
 * bias nets from 0.1 us before PD release to the end, against their value at 7 us
 let first = mean(time lt release - 0.1u) * length(time)
@@ -175,5 +178,21 @@ let nbias_mv = {$transient}.nbias_mv
 setscale after_release_us
 wrdata wakeup_bias.dat vclamp_mv pbias_mv nbias_mv
 setplot $transient
+
+* LINE AFTER A LONG POWER-DOWN
+* 100 us of power-down with the clocks idle, then PD released as a full first sample starts. Held
+* nodes have had time to leak, so the line must still read within 1 mV of the reference line.
+* The supply current near the end of the power-down includes IBIAS, which the bias bank keeps on.
+alterparam tstart=100u
+alterparam tfirst=2u
+alterparam tpd=102.01u
+reset
+tran 2n 106.8u 0 20n
+meas tran long_out find v(bus) at=106.655u
+let supply_current = vvdd#branch + vbank#branch
+meas tran down_current avg supply_current from=90u to=100u
+let long_down_mv = 1000 * abs(long_out - reference)
+let down_ua = -1e6 * down_current
+print long_down_mv down_ua
 .endc
 .end
