@@ -602,12 +602,12 @@ proc bias_reference {y0} {
     set ::bias_mirror_y $top
 
     # KICK COMPENSATION
-    # One 14/16 gate between the anti-eclipse level and the bias switches, its bottom gate contact
+    # One 16.5/16 gate between the anti-eclipse level and the bias switches, its bottom gate contact
     # on met4 to the NBIAS line and both strips on PDX, which comes down on met4 from the gate row.
     set xk 50.0
     set yk [expr {$y0 + 80.0}]
-    set pad [pad_y n 14]
-    device xkick sky130_fd_pr__nfet_01v8 $xk $yk {w 14 l 16 nf 1 m 1 guard 0}
+    set pad [pad_y n 16.5]
+    device xkick sky130_fd_pr__nfet_01v8 $xk $yk {w 16.5 l 16 nf 1 m 1 guard 0}
     via m1 [expr {$xk - 8.145}] $yk
     via m1 [expr {$xk + 8.145}] $yk
     hwire m2 [expr {$xk - 8.145}] [expr {$xk + 8.145}] $yk
