@@ -3,13 +3,13 @@
 The wake-up row stood at 1.78 us against 2 us at ss_cold on the extracted core, and the bench's recovery of the bias nets to 1 mV, with the clocks idle, was 0.89 us for VCLAMP, 1.41 us for NBIAS and 2.75 us for PBIAS. Two causes sat in the bias and bus-driver blocks.
 
 - PD pulled PBIAS to VDD and cut the PMOS reference branch. On release the branch's 2 uA had to slew several pF of gate (source I alone is 48/4) back down by about 1.4 V at ss_cold.
-- The bus sink's drain falls to VSS in power-down, because both steering switches are off. When PARK turns on, the drain rises to about 0.77 V, the sink units leave triode, and their channel charge kicks NBIAS up by 93 mV at ss_cold (see Wake-up set by a kick on NBIAS). The IBIAS diode takes it back with a time constant of about 0.3 us, and the NMOS mirror copies it into PBIAS, so PBIAS was still 58 mV off 0.1 us after release.
+- The bus sink's drain falls to VSS in power-down, because both steering switches are off. When PARK turns on, the drain rises to about 0.77 V, the sink units leave triode, and their channel charge kicks NBIAS up by 93 mV at ss_cold (see Wake-up set by a kick on NBIAS). The IBIAS diode takes it back with a time constant of about 0.3 us, and the NMOS mirror copies it into PBIAS. With the PMOS branch already running through power-down, PBIAS was still 58 mV off 0.1 us after release (schematic, ss_cold).
 
 ## Fix
 
 - The PMOS reference branch now runs through power-down, and nothing pulls PBIAS. The cut switch and the PBIAS pull-up are gone, and the mirror drains straight into the PMOS diodes.
 - NLOAD is still pulled low by PD, which stops the column load and the anti-eclipse replica. It is a small line and is back to 1 mV in 0.16 us at ss_cold.
-- Holding the sink's drain at its operating level through power-down would need the sink's 28 uA to flow, so the kick is cancelled instead. A 16.5/16 NMOS gate on NBIAS, with source and drain on PDX (PD through two local inverters), forms its channel as PDX falls and takes from NBIAS the charge that the sink units give back. Its area was set from runs with a twelve-unit sink: three units of area left +9 mV on NBIAS 0.08 us after release and four left -8 mV at ss_cold, and tt and ff_hot split the same way. The sink is now fourteen units (see Settling with IBIAS 30 % low and slow clock edges), so the gate is 4.1 units.
+- Holding the sink's drain at its operating level through power-down would need the sink's 28 uA to flow, so the kick is cancelled instead. A 16.5/16 NMOS gate on NBIAS, with source and drain on PDX (PD through two local inverters), forms its channel as PDX falls and takes from NBIAS the charge that the sink units give back. Its area was set from schematic runs with a twelve-unit sink: three units of area left +9 mV on NBIAS 0.08 us after release and four left -8 mV at ss_cold, and tt and ff_hot split the same way. The sink is now fourteen units (see Settling with IBIAS 30 % low and slow clock edges), so the gate is 4.1 units.
 - The gate sits in the bias region between the anti-eclipse level and the bias switches, at x 42 to 58, with its own substrate tap.
 
 ## Results
