@@ -221,7 +221,7 @@ proc trimdac {y0} {
             vwire m3 [expr {$x - 0.22}] [expr {$low + 1.0}] [expr {$high + 1.0}]
             set out [expr {($low + $high) / 2}]
             via m2 [expr {$x - 0.22}] $out
-            set end [expr {$level < 6 ? [dac_column [expr {$level + 1}]] + 0.22 : 35.5}]
+            set end [expr {$level < 6 ? [dac_column [expr {$level + 1}]] + 0.22 : 34.6}]
             hwire m2 [expr {$x - 0.22}] $end $out
             lappend outputs $out
         }
@@ -273,8 +273,39 @@ proc trimdac {y0} {
     hwire m2 [expr {[dac_column 1] + 0.22}] 36.15 $tap0
     vwire m2 36.0 $tap0 $entry
     via m1 36.0 $entry
-    vwire m1 63.2 [expr {$y0 + 9.5}] [expr {$yb - $half - 0.5}] 0.5
-    via m1 63.2 [expr {$y0 + 9.5}]
+
+    # FOOTER
+    # Under the bottom end between the rails, sources up to VSS, drains across to the last piece.
+    set xf 59.0
+    set yf [expr {$y0 + 5.25}]
+    device xfooter sky130_fd_pr__nfet_01v8 $xf $yf {w 5 l 0.15 nf 4 m 1 guard 0}
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$xf + [strip_x 0.15 4 $k]}]
+        if {$k % 2} {
+            via m1 $x [expr {$yf - 1.5}]
+        } else {
+            via m1 $x [expr {$yf + 1.5}]
+            vwire m2 $x [expr {$yf + 1.5}] [expr {$y0 + 9.5}]
+        }
+    }
+    hwire m2 [expr {$xf + [strip_x 0.15 4 1]}] 63.2 [expr {$yf - 1.5}]
+    via m1 63.2 [expr {$yf - 1.5}]
+    vwire m1 63.2 [expr {$yf - 1.5}] [expr {$yb - $half - 0.5}] 0.5
+    set ::dac_footer_gate [list [expr {$xf - 1.4}] [expr {$yf + [pad_y n 5]}]]
+    set pad [pad_y n 5]
+    foreach y [list [expr {$yf + $pad}] [expr {$yf - $pad}]] {
+        rect m1 [expr {$xf - 1.115}] [expr {$y - 0.115}] [expr {$xf + 1.115}] [expr {$y + 0.115}]
+    }
+    # the generator alternates the fingers' gate contacts, so both pad rows join on the left
+    foreach y [list [expr {$yf + $pad}] [expr {$yf - $pad}]] {
+        rect m1 [expr {$xf - 1.55}] [expr {$y - 0.115}] [expr {$xf - 1.0}] [expr {$y + 0.115}]
+    }
+    vwire m1 [expr {$xf - 1.4}] [expr {$yf - $pad - 0.115}] [expr {$yf + $pad + 0.115}]
+    # substrate tap for the footer, up to the VSS rail
+    ptap_column [expr {$xf + 2.2}] [expr {$yf - 0.75}] [expr {$yf + 3.25}]
+    via li [expr {$xf + 2.2}] [expr {$yf + 2.95}]
+    vwire m1 [expr {$xf + 2.2}] [expr {$yf + 2.95}] [expr {$y0 + 9.5}] 0.29
+    via m1 [expr {$xf + 2.2}] [expr {$y0 + 9.5}]
 
     # TOP END AND HEADER
     # Eight pieces from the header down to TAP64, joined alternately at the bottom and the top.
@@ -294,7 +325,9 @@ proc trimdac {y0} {
     hwire m2 38.25 [expr {$xh + 1.44}] [expr {$yh - 1.5}] 0.32
     vwire m1 38.25 [expr {$yt + $half + 1.5}] [expr {$yh - 1.5}] 0.5
     via m1 38.25 [expr {$yh - 1.5}]
-    rail VDD [expr {$xh - 1.44}] [expr {$yh + 1.25}] [expr {$yh + 1.75}]
+    # source and guard ring on VREF
+    rect m2 [expr {$xh - 1.44}] [expr {$yh + 1.25}] [expr {$xh + 2.2}] [expr {$yh + 1.75}]
+    net_label VREF m2 [expr {$xh + 1.6}] [expr {$yh + 1.25}] [expr {$xh + 2.2}] [expr {$yh + 1.75}]
     via li [expr {$xh + 1.85}] [expr {$yh + 1.5}]
     via m1 [expr {$xh + 1.85}] [expr {$yh + 1.5}]
     set pad [pad_y p 5]
@@ -319,7 +352,72 @@ proc trimdac {y0} {
     for {set x [expr {[lindex $::vss_x 0] + 0.4}]} {$x < [lindex $::vss_x 1] - 0.3} {set x [expr {$x + 0.6}]} {
         foreach dy {-0.5 0.0 0.5} {square via3 $x [expr {$vclamp + $dy}] 0.16}
     }
-    net_label VCLAMP m2 33.0 [expr {$vclamp - 0.15}] 34.0 [expr {$vclamp + 0.15}]
+    hwire m2 35.5 36.6 $vclamp
+    net_label VCLAMP m2 35.8 [expr {$vclamp - 0.15}] 36.6 [expr {$vclamp + 0.15}]
+
+    # POWER-DOWN ISOLATION
+    # The tree's output climbs on met3 to the switch above the decoupling, and VCLAMP comes back
+    # to it on met4. PD comes down on met3 from the header to the switch's own inverter.
+    set xs 44.0
+    set ys [expr {$vclamp + 45.0}]
+    via m2 34.6 $vclamp
+    vwire m3 34.6 $vclamp [expr {$ys - 3.0}]
+    hwire m3 34.6 [expr {$xs - 0.22}] [expr {$ys - 3.0}]
+    square m3 34.6 [expr {$ys - 3.0}] 0.15
+    device xisolate sky130_fd_pr__nfet_01v8 $xs $ys {w 12 l 0.15 nf 1 m 1 guard 0}
+    stack m1 m3 [expr {$xs - 0.22}] [expr {$ys - 3.0}]
+    stack m1 m4 [expr {$xs + 0.22}] [expr {$ys + 3.0}]
+    rect m4 37.7 $high 39.7 [expr {$ys + 3.25}]
+    hwire m4 38.7 [expr {$xs + 0.22}] [expr {$ys + 3.0}] 0.5
+    set pdb [expr {$xs - 1.15}]
+    foreach pad [list [expr {$ys + [pad_y n 12]}] [expr {$ys - [pad_y n 12]}]] {
+        rect m1 $pdb [expr {$pad - 0.115}] [expr {$xs + 0.145}] [expr {$pad + 0.115}]
+    }
+
+    # inverter for PDB, laid out as a bit inverter with rails of its own
+    set xi [expr {$pdb - 1.0}]
+    set yi [expr {$ys + 8.0}]
+    set yp [expr {$yi + 4.5}]
+    set yn [expr {$yi + 7.1}]
+    rect nwell [expr {$xi - 1.6}] [expr {$yi + 1.6}] [expr {$xi + 2.3}] [expr {$yp + 1.2}]
+    ntap_row [expr {$xi - 1.2}] [expr {$xi + 1.9}] [expr {$yi + 2.5}]
+    device xpdn sky130_fd_pr__nfet_01v8 $xi $yn {w 0.42 l 0.15 nf 1 m 1 guard 0}
+    device xpdp sky130_fd_pr__pfet_01v8 $xi $yp {w 0.84 l 0.15 nf 1 m 1 guard 0}
+    foreach {y type w} [list $yn n 0.42 $yp p 0.84] {
+        set offset [pad_y $type $w]
+        foreach pad [list [expr {$y + $offset}] [expr {$y - $offset}]] {
+            rect m1 [expr {$xi - 1.15}] [expr {$pad - 0.115}] [expr {$xi + 0.145}] [expr {$pad + 0.115}]
+        }
+        rect m1 [expr {$xi + 0.105}] [expr {$y - 0.1}] [expr {$xi + 1.15}] [expr {$y + 0.1}]
+        via m1 [expr {$xi - 0.22}] $y
+    }
+    vwire m1 $pdb [expr {$ys - 6.8}] [expr {$yn + 0.1}]
+
+    # PDB down to the footer
+    lassign $::dac_footer_gate xg yg
+    stack m1 m3 $pdb [expr {$ys - 6.6}]
+    stack m1 m3 $xg $yg
+    # Left of the tree's output, to keep 1.34 um from the decoupling's plates, and across it on met2.
+    hwire m2 33.6 $pdb [expr {$ys - 6.6}]
+    via m2 33.6 [expr {$ys - 6.6}]
+    vwire m3 33.6 $yg [expr {$ys - 6.6}]
+    hwire m3 33.6 $xg $yg
+    square m3 33.6 $yg 0.15
+    vwire m1 [expr {$xi - 1.0}] [expr {$yp - 0.855}] [expr {$yi + 11.0}]
+    vwire m2 [expr {$xi - 0.22}] $yn [expr {$yi + 9.5}]
+    vwire m2 [expr {$xi - 0.22}] [expr {$yi + 1.0}] $yp
+    set xt [expr {$xi + 1.6}]
+    via li $xt [expr {$yi + 2.5}]
+    vwire m1 $xt [expr {$yi + 1.0}] [expr {$yi + 2.5}] 0.29
+    via m1 $xt [expr {$yi + 1.0}]
+    rail VDD [expr {$xi - 0.55}] [expr {$yi + 0.5}] [expr {$yi + 1.5}]
+    rail VSS [expr {$xi - 0.55}] [expr {$yi + 9.0}] [expr {$yi + 10.0}]
+    stack m1 m3 [expr {$xi - 1.0}] [expr {$yi + 11.0}]
+    hwire m3 36.2 [expr {$xi - 1.0}] [expr {$yi + 11.0}]
+    set pd_header [expr {$y0 + 432.5 + [pad_y p 5]}]
+    vwire m3 36.2 [expr {$yi + 11.0}] $pd_header
+    square m3 36.2 [expr {$yi + 11.0}] 0.15
+    stack m1 m3 36.2 $pd_header
 
     # SUBSTRATE TAPS
     foreach x [list 3.15 13.7 33.55] {
@@ -1193,13 +1291,13 @@ set floor {
     pbuf 640.0 20.0
     colload 640.0 22.0
 }
-set core_ports {VDD VSS IBIAS PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
+set core_ports {VDD VSS IBIAS VREF PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
 
 # TULCA_REGION=NAME draws one region alone as the cell of its block, with that block's ports, so that
 # it can be checked against its own schematic. The bias block and azstage share rows and are drawn
 # only within the core.
 set block_ports {
-    trimdac {VDD VSS PD T0 T1 T2 T3 T4 T5 VCLAMP}
+    trimdac {VDD VSS VREF PD T0 T1 T2 T3 T4 T5 VCLAMP}
     busdrv {VDD VSS NBIAS RD PD COL COUT BUS}
     pbuf {VDD VSS PBIAS COLUMN VS}
     colload {COLUMN NLOAD VSS VDD PBIAS ECLIPSE RD PD}
