@@ -14,6 +14,10 @@ iibias bank IBIAS {ibias}
 ribias bank IBIAS 50meg
 cibias IBIAS 0 0.2p
 
+* reference mode and level, the clean 1.5 V reference unless a bench sets them
+.param vref=1.5 vreftied=0
+.include vref.inc
+
 * PD is released at tpd when pdlevel is 1, and held low when it is 0
 .param pdlevel=0 tpd=2.5u
 vpd_drive pd_drive 0 PWL(0 {pdlevel*vdd} {tpd} {pdlevel*vdd} {tpd+2n} 0)
@@ -34,6 +38,6 @@ rt3 t3_drive T3 1k
 rt4 t4_drive T4 1k
 rt5 t5_drive T5 1k
 
-xchannel VDD 0 IBIAS PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus PIX tulca_channel
+xchannel VDD 0 IBIAS VREF PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus PIX tulca_channel
 * shared readout bus (wire estimate)
 cbus bus 0 2p

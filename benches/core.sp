@@ -21,7 +21,7 @@ rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 t5_drive T5 1k
 
-xcore VDD 0 IBIAS PD az clp rd col T0 T1 T2 T3 T4 T5 bus COLUMN tulca_core
+xcore VDD 0 IBIAS VDD PD az clp rd col T0 T1 T2 T3 T4 T5 bus COLUMN tulca_core
 * the array's column line and the shared bus (wire estimates)
 ccolumn COLUMN 0 1p
 cbus bus 0 2p

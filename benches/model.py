@@ -135,11 +135,15 @@ cibias IBIAS 0 0.2p
 vpd_drive pd_drive 0 0
 rpd pd_drive PD 1k
 
+* REFERENCE, THE CLEAN 1.5 V MODE
+.param vref=1.5 vreftied=0
+.include "{ROOT / 'benches' / 'vref.inc'}"
+
 * TRIM CODE, 32 UNTIL ALTERED
 {bits}
 
 * CHANNEL AND BUS
-xchannel VDD 0 IBIAS PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus PIX tulca_channel
+xchannel VDD 0 IBIAS VREF PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus PIX tulca_channel
 * shared readout bus (wire estimate)
 cbus bus 0 {BUS_FARADS}
 

@@ -6,10 +6,10 @@ TULCA power bench: supply current in the read state and over one dark line
 
 .control
 set num_threads=1
-save vvdd#branch vbank#branch VDD
+save vvdd#branch vbank#branch vvref#branch VDD
 tran 2n 6.8u 0 20n
-* The bias current is counted as drawn from VDD.
-let supply_current = vvdd#branch + vbank#branch
+* The bias current and the string's current from the reference are counted as drawn from VDD.
+let supply_current = vvdd#branch + vbank#branch + vvref#branch
 meas tran read_current avg supply_current from=5.6u to=6.5u
 meas tran line_current avg supply_current from=0 to=6.8u
 meas tran supply avg v(VDD) from=0 to=6.8u
@@ -23,7 +23,7 @@ alterparam pdlevel=1
 alterparam tpd=1
 reset
 tran 2n 6.8u 0 20n
-let supply_current = vvdd#branch + vbank#branch
+let supply_current = vvdd#branch + vbank#branch + vvref#branch
 meas tran down_current avg supply_current from=5.6u to=6.5u
 let down_ua = -1e6 * down_current
 print down_ua

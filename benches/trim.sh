@@ -24,6 +24,23 @@ header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
 vdd=$SIGNOFF_VDD
 
+# MODE
+# The string's top on the clean reference by default, on VDD with SIGNOFF_VREFTIED=1.
+# The tester's half step follows the nominal top of the string, not its tolerance.
+vref=${SIGNOFF_VREF:-1.5}
+tied=${SIGNOFF_VREFTIED:-0}
+# signoff passes a parameter as a number, 1.0 for 1
+[[ $tied =~ ^[01](\.0*)?$ ]] || fail "SIGNOFF_VREFTIED must be 0 or 1, not $tied"
+tied=${tied%%.*}
+case $tied in
+  0) half_step="1.5/750" ;;
+  1) half_step="$vdd/750" ;;
+  *) fail "SIGNOFF_VREFTIED must be 0 or 1, not $tied" ;;
+esac
+awk -v value="$vref" 'BEGIN { exit !(value ~ /^[0-9.]+$/ && value > 1 && value < 2) }' \
+  || fail "SIGNOFF_VREF of $vref is not a reference level"
+threshold=$(awk "BEGIN { printf \"%.6f\", 0.45 + $half_step }")
+
 # RTL
 iverilog -g2012 -o "$run/trim_sar.vvp" rtl/tulca_trim_sar.sv \
   || fail "iverilog failed"
@@ -74,8 +91,10 @@ cat > "$run/trim.sp" <<DECK
 ${levels}.include $root/benches/line.inc
 
 * CHANNEL
-xchannel VDD 0 IBIAS PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus pix tulca_channel
+xchannel VDD 0 IBIAS VREF PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus pix tulca_channel
 vdd VDD 0 {vdd}
+.param vref=$vref vreftied=$tied
+.include $root/benches/vref.inc
 vpd pd_drive 0 0
 rpd pd_drive PD 1k
 * bias bank output: 2 uA with 50 MOhm and 0.2 pF
@@ -99,7 +118,7 @@ rclk clk_drive clk 1k
 ainputs [clk rstn start] [clk_d rstn_d start_d] tester_in
 .model tester_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 acompare [bus] [above_d] tester_compare
-.model tester_compare adc_bridge in_low={0.45+vdd/900} in_high={0.45+vdd/900}
+.model tester_compare adc_bridge in_low=$threshold in_high=$threshold
 
 * SEARCH LOGIC
 asar [clk_d rstn_d start_d above_d] [t5_d t4_d t3_d t2_d t1_d t0_d done_d] trim_sar
@@ -141,7 +160,7 @@ fi
 # Every figure must come from this run's measures, and the code held by the
 # logic must match the one that the line readings give.
 echo "trim: CPU time of ngspice with the logic $(cat cpu.txt)" >&2
-awk -v vdd="$vdd" -v lines="$lines" '
+awk -v vdd="$vdd" -v threshold="$threshold" -v lines="$lines" '
   $2 == "=" && $1 ~ /^(bus[0-9]|t[0-5]|done_level)$/ { value[$1] = $3; seen[$1] = 1 }
   END {
     for (line = 0; line < lines; line++) need["bus" line] = 1
@@ -163,7 +182,6 @@ awk -v vdd="$vdd" -v lines="$lines" '
 
     # A reading within 0.1 mV of the threshold can fall either way at the
     # clock edge, so it excuses a difference.
-    threshold = 0.45 + vdd / 900
     expected = 0; trial = 32; close_call = 0
     for (line = 0; line < lines - 1; line++) {
       bus = value["bus" line]

@@ -8,7 +8,7 @@ TULCA wake-up bench: PD released as the first sample of a dark line starts, for 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save bus xchannel.xcore.vclamp xchannel.xcore.pbias xchannel.xcore.nbias xchannel.xcore.nload vvdd#branch vbank#branch
+save bus xchannel.xcore.vclamp xchannel.xcore.pbias xchannel.xcore.nbias xchannel.xcore.nload vvdd#branch vbank#branch vvref#branch
 
 * Vectors made before the first analysis live in the constants plot and survive every run.
 compose coarse values 0.2u 0.3u 0.4u 0.5u 0.6u 0.7u 0.8u 0.9u 1u 1.1u 1.2u 1.3u 1.4u 1.5u 1.6u 1.7u 1.8u 1.9u 2u
@@ -189,7 +189,7 @@ alterparam tpd=102.01u
 reset
 tran 2n 106.8u 0 20n
 meas tran long_out find v(bus) at=106.655u
-let supply_current = vvdd#branch + vbank#branch
+let supply_current = vvdd#branch + vbank#branch + vvref#branch
 meas tran down_current avg supply_current from=90u to=100u
 let long_down_mv = 1000 * abs(long_out - reference)
 let down_ua = -1e6 * down_current
