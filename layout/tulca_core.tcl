@@ -336,14 +336,20 @@ proc trimdac {y0} {
     net_label PD m1 36.0 [expr {$yh + $pad - 0.115}] [expr {$xh - 1.0}] [expr {$yh + $pad + 0.115}]
 
     # DECOUPLING
-    # Four 15.75 um squares make the 2 pF, top plates on VCLAMP at the left, bottom plates on VSS at the right.
+    # 15.75 um squares stacked around the tree's output, as many as the schematic has, top plates on
+    # VCLAMP at the left, bottom plates on VSS at the right.
     set vclamp $::dac_vclamp_y
     set xc 46.0
-    for {set i 0} {$i < 4} {incr i} {
-        device xdecouple$i sky130_fd_pr__cap_mim_m3_1 $xc [expr {$vclamp + 17.5 * ($i - 1.5)}] {w 15.75 l 15.75}
+    set handle [open cells/tulca_trimdac.spice]
+    set count [llength [regexp -all -line -inline {^xdecouple\d+ VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75$} [read $handle]]]
+    close $handle
+    if {$count < 1} {error "cells/tulca_trimdac.spice has no 15.75 um decoupling piece"}
+    set middle [expr {($count - 1) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        device xdecouple$i sky130_fd_pr__cap_mim_m3_1 $xc [expr {$vclamp + 17.5 * ($i - $middle)}] {w 15.75 l 15.75}
     }
-    set low [expr {$vclamp - 17.5 * 1.5 - 7.5}]
-    set high [expr {$vclamp + 17.5 * 1.5 + 7.5}]
+    set low [expr {$vclamp - 17.5 * $middle - 7.5}]
+    set high [expr {$vclamp + 17.5 * $middle + 7.5}]
     rect m4 37.7 $low 39.7 $high
     stack m2 m4 35.5 $vclamp
     hwire m4 35.25 38.0 $vclamp 0.5

@@ -34,8 +34,10 @@ LEVELS = len(SWITCH_WIDTHS)
 DIFFUSION = 0.29        # source and drain extension, um
 
 # DECOUPLING
-# The MIM generator stops at 30 um a side, so the 2 pF is four squares as drawn.
-DECOUPLING_PIECES = 4
+# The MIM generator stops at 30 um a side, so the 1 pF is two squares as drawn. S2 dumps COUT onto
+# VCLAMP as auto-zero starts, and the first sample must outlast its recovery: 1 pF doubles the step
+# but halves its time constant, which shortens the wake-up.
+DECOUPLING_PIECES = 2
 DECOUPLING_SIDE = 15.75
 
 
@@ -130,7 +132,7 @@ def netlist(bottom_units):
     lines += [
         "",
         "* DECOUPLING",
-        "* 2 pF keeps the kicks of S2 and the string noise on VCLAMP small, bottom plates on VSS",
+        "* bottom plates on VSS",
     ]
     lines += [f"xdecouple{n} VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w={DECOUPLING_SIDE:g} l={DECOUPLING_SIDE:g}"
               for n in range(DECOUPLING_PIECES)]
