@@ -8,11 +8,13 @@ The DAC string now hangs from a port VREF through its PD header, instead of from
 |---|---|
 | VREF, nominal | 1.5 V |
 | VREF tolerance, bank to bank, held by the trim rows | 1.455 to 1.545 V (3 %) |
-| Load per column, DC | 12 uA (375 units of 333 ohm and the header) |
-| Load per column in power-down | leakage only, the header and the footer are off |
+| Load per column, DC | 12.0 uA at tt, 10.8 uA at ss_cold, 13.6 uA at ff_hot (375 units of 333 ohm and the header) |
+| Load per column in power-down | 0.005 nA at tt, 0.011 nA at ff_hot, the header and the footer are off |
 | Buffer output resistance for a bank of 320 columns | 2 ohm or less (3.8 mA through it, a 7.7 mV drop, included in the benches) |
 | Buffer decoupling for a bank of 320 columns | 10 nF |
 | Buffer supply rejection | 40 dB or more |
+
+The load figures come from the DAC's block bench on its own extraction (`signoff run signoff/tulca_core.toml --only spec`, commit ce98c29), which also gives the smallest step as 3.98 to 4.00 mV at tt, ss_cold and ff_hot (row dac_step, 3.0 to 4.6 mV) and 30.0 kOhm of output resistance at code 32 at tt.
 
 The benches model a bank by one column: benches/vref.inc puts 640 ohm and 31.25 pF (the buffer's figures scaled by 320) between an ideal source and VREF, and moves the source by 1 % of VDD's change from 1.8 V. The power bench counts the column's share of the buffer's current as drawn from VDD. The header's well is on VREF, so a reference that comes up ahead of VDD forward-biases no junction.
 

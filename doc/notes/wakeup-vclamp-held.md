@@ -48,6 +48,8 @@ The bench's recovery of each net to 1 mV with the clocks idle after PD release i
 
 The header is off in power-down, so the string draws only leakage from VREF.
 
+On the DAC's block bench, with no M stage on VCLAMP, VCLAMP is 12.8 mV lower at the end of 1.5 us of power-down than before it at tt, 8.8 mV at ss_cold and 17.0 mV at ff_hot (pd_droop_mv, `signoff run signoff/tulca_core.toml --only spec`, extracted DAC, commit ce98c29). A step of this size at PD entry fits the gate charge and overlap of the isolation switch on 1 pF, and it was not separated from leakage here. The long power-down row shows that it leaves no mark on the line.
+
 ## Cost of 1 pF
 
 VCLAMP is sampled onto COUT when S2 opens, so the smaller capacitor raises the kT/C part of that sample from about 45 to 64 uV rms. The read noise and the supply rows were rerun with it (see Clean-reference mode).
