@@ -61,3 +61,5 @@ CDS gain from `signoff sim signoff/tulca.toml cds --corner CORNER -j 2`, extract
 | sf_cold | 0.705 | 0.708 | 407.0 mV |
 
 The code range row reads its step over 63 x VREF/375, 1.009 at ss_cold and 0.991 at ff_hot (`signoff sim signoff/tulca.toml azcodes --corner CORNER`, same commit). Active power at tt is 103.4 uW with the string's 12 uA counted at VDD (`signoff sim signoff/tulca.toml power --corner tt`, same commit).
+
+Further rows rerun in the clean mode with the 1 pF decoupling, extracted, commit ce98c29, one corner each: FPN 0.322 mV rms at tt over 40 seeds, read noise 466 uV rms at ff_hot, auto-zero loop phase margin 97 degrees at ss_cold, model against transistors 0.187 mV at tt, and settling 76.5 ns at ss_hot (`signoff sim signoff/tulca.toml BENCH --corner CORNER` with fpn, noise, azloop, model and settle).
