@@ -221,7 +221,7 @@ proc trimdac {y0} {
             vwire m3 [expr {$x - 0.22}] [expr {$low + 1.0}] [expr {$high + 1.0}]
             set out [expr {($low + $high) / 2}]
             via m2 [expr {$x - 0.22}] $out
-            set end [expr {$level < 6 ? [dac_column [expr {$level + 1}]] + 0.22 : 35.5}]
+            set end [expr {$level < 6 ? [dac_column [expr {$level + 1}]] + 0.22 : 34.6}]
             hwire m2 [expr {$x - 0.22}] $end $out
             lappend outputs $out
         }
@@ -273,8 +273,39 @@ proc trimdac {y0} {
     hwire m2 [expr {[dac_column 1] + 0.22}] 36.15 $tap0
     vwire m2 36.0 $tap0 $entry
     via m1 36.0 $entry
-    vwire m1 63.2 [expr {$y0 + 9.5}] [expr {$yb - $half - 0.5}] 0.5
-    via m1 63.2 [expr {$y0 + 9.5}]
+
+    # FOOTER
+    # Under the bottom end between the rails, sources up to VSS, drains across to the last piece.
+    set xf 59.0
+    set yf [expr {$y0 + 5.25}]
+    device xfooter sky130_fd_pr__nfet_01v8 $xf $yf {w 5 l 0.15 nf 4 m 1 guard 0}
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$xf + [strip_x 0.15 4 $k]}]
+        if {$k % 2} {
+            via m1 $x [expr {$yf - 1.5}]
+        } else {
+            via m1 $x [expr {$yf + 1.5}]
+            vwire m2 $x [expr {$yf + 1.5}] [expr {$y0 + 9.5}]
+        }
+    }
+    hwire m2 [expr {$xf + [strip_x 0.15 4 1]}] 63.2 [expr {$yf - 1.5}]
+    via m1 63.2 [expr {$yf - 1.5}]
+    vwire m1 63.2 [expr {$yf - 1.5}] [expr {$yb - $half - 0.5}] 0.5
+    set ::dac_footer_gate [list [expr {$xf - 1.4}] [expr {$yf + [pad_y n 5]}]]
+    set pad [pad_y n 5]
+    foreach y [list [expr {$yf + $pad}] [expr {$yf - $pad}]] {
+        rect m1 [expr {$xf - 1.115}] [expr {$y - 0.115}] [expr {$xf + 1.115}] [expr {$y + 0.115}]
+    }
+    # the generator alternates the fingers' gate contacts, so both pad rows join on the left
+    foreach y [list [expr {$yf + $pad}] [expr {$yf - $pad}]] {
+        rect m1 [expr {$xf - 1.55}] [expr {$y - 0.115}] [expr {$xf - 1.0}] [expr {$y + 0.115}]
+    }
+    vwire m1 [expr {$xf - 1.4}] [expr {$yf - $pad - 0.115}] [expr {$yf + $pad + 0.115}]
+    # substrate tap for the footer, up to the VSS rail
+    ptap_column [expr {$xf + 2.2}] [expr {$yf - 0.75}] [expr {$yf + 3.25}]
+    via li [expr {$xf + 2.2}] [expr {$yf + 2.95}]
+    vwire m1 [expr {$xf + 2.2}] [expr {$yf + 2.95}] [expr {$y0 + 9.5}] 0.29
+    via m1 [expr {$xf + 2.2}] [expr {$y0 + 9.5}]
 
     # TOP END AND HEADER
     # Eight pieces from the header down to TAP64, joined alternately at the bottom and the top.
@@ -294,7 +325,9 @@ proc trimdac {y0} {
     hwire m2 38.25 [expr {$xh + 1.44}] [expr {$yh - 1.5}] 0.32
     vwire m1 38.25 [expr {$yt + $half + 1.5}] [expr {$yh - 1.5}] 0.5
     via m1 38.25 [expr {$yh - 1.5}]
-    rail VDD [expr {$xh - 1.44}] [expr {$yh + 1.25}] [expr {$yh + 1.75}]
+    # source and guard ring on VREF
+    rect m2 [expr {$xh - 1.44}] [expr {$yh + 1.25}] [expr {$xh + 2.2}] [expr {$yh + 1.75}]
+    net_label VREF m2 [expr {$xh + 1.6}] [expr {$yh + 1.25}] [expr {$xh + 2.2}] [expr {$yh + 1.75}]
     via li [expr {$xh + 1.85}] [expr {$yh + 1.5}]
     via m1 [expr {$xh + 1.85}] [expr {$yh + 1.5}]
     set pad [pad_y p 5]
@@ -303,14 +336,20 @@ proc trimdac {y0} {
     net_label PD m1 36.0 [expr {$yh + $pad - 0.115}] [expr {$xh - 1.0}] [expr {$yh + $pad + 0.115}]
 
     # DECOUPLING
-    # Four 15.75 um squares make the 2 pF, top plates on VCLAMP at the left, bottom plates on VSS at the right.
+    # 15.75 um squares stacked around the tree's output, as many as the schematic has, top plates on
+    # VCLAMP at the left, bottom plates on VSS at the right.
     set vclamp $::dac_vclamp_y
     set xc 46.0
-    for {set i 0} {$i < 4} {incr i} {
-        device xdecouple$i sky130_fd_pr__cap_mim_m3_1 $xc [expr {$vclamp + 17.5 * ($i - 1.5)}] {w 15.75 l 15.75}
+    set handle [open cells/tulca_trimdac.spice]
+    set count [llength [regexp -all -line -inline {^xdecouple\d+ VCLAMP VSS sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75$} [read $handle]]]
+    close $handle
+    if {$count < 1} {error "cells/tulca_trimdac.spice has no 15.75 um decoupling piece"}
+    set middle [expr {($count - 1) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        device xdecouple$i sky130_fd_pr__cap_mim_m3_1 $xc [expr {$vclamp + 17.5 * ($i - $middle)}] {w 15.75 l 15.75}
     }
-    set low [expr {$vclamp - 17.5 * 1.5 - 7.5}]
-    set high [expr {$vclamp + 17.5 * 1.5 + 7.5}]
+    set low [expr {$vclamp - 17.5 * $middle - 7.5}]
+    set high [expr {$vclamp + 17.5 * $middle + 7.5}]
     rect m4 37.7 $low 39.7 $high
     stack m2 m4 35.5 $vclamp
     hwire m4 35.25 38.0 $vclamp 0.5
@@ -319,7 +358,72 @@ proc trimdac {y0} {
     for {set x [expr {[lindex $::vss_x 0] + 0.4}]} {$x < [lindex $::vss_x 1] - 0.3} {set x [expr {$x + 0.6}]} {
         foreach dy {-0.5 0.0 0.5} {square via3 $x [expr {$vclamp + $dy}] 0.16}
     }
-    net_label VCLAMP m2 33.0 [expr {$vclamp - 0.15}] 34.0 [expr {$vclamp + 0.15}]
+    hwire m2 35.5 36.6 $vclamp
+    net_label VCLAMP m2 35.8 [expr {$vclamp - 0.15}] 36.6 [expr {$vclamp + 0.15}]
+
+    # POWER-DOWN ISOLATION
+    # The tree's output climbs on met3 to the switch above the decoupling, and VCLAMP comes back
+    # to it on met4. PD comes down on met3 from the header to the switch's own inverter.
+    set xs 44.0
+    set ys [expr {$vclamp + 45.0}]
+    via m2 34.6 $vclamp
+    vwire m3 34.6 $vclamp [expr {$ys - 3.0}]
+    hwire m3 34.6 [expr {$xs - 0.22}] [expr {$ys - 3.0}]
+    square m3 34.6 [expr {$ys - 3.0}] 0.15
+    device xisolate sky130_fd_pr__nfet_01v8 $xs $ys {w 12 l 0.15 nf 1 m 1 guard 0}
+    stack m1 m3 [expr {$xs - 0.22}] [expr {$ys - 3.0}]
+    stack m1 m4 [expr {$xs + 0.22}] [expr {$ys + 3.0}]
+    rect m4 37.7 $high 39.7 [expr {$ys + 3.25}]
+    hwire m4 38.7 [expr {$xs + 0.22}] [expr {$ys + 3.0}] 0.5
+    set pdb [expr {$xs - 1.15}]
+    foreach pad [list [expr {$ys + [pad_y n 12]}] [expr {$ys - [pad_y n 12]}]] {
+        rect m1 $pdb [expr {$pad - 0.115}] [expr {$xs + 0.145}] [expr {$pad + 0.115}]
+    }
+
+    # inverter for PDB, laid out as a bit inverter with rails of its own
+    set xi [expr {$pdb - 1.0}]
+    set yi [expr {$ys + 8.0}]
+    set yp [expr {$yi + 4.5}]
+    set yn [expr {$yi + 7.1}]
+    rect nwell [expr {$xi - 1.6}] [expr {$yi + 1.6}] [expr {$xi + 2.3}] [expr {$yp + 1.2}]
+    ntap_row [expr {$xi - 1.2}] [expr {$xi + 1.9}] [expr {$yi + 2.5}]
+    device xpdn sky130_fd_pr__nfet_01v8 $xi $yn {w 0.42 l 0.15 nf 1 m 1 guard 0}
+    device xpdp sky130_fd_pr__pfet_01v8 $xi $yp {w 0.84 l 0.15 nf 1 m 1 guard 0}
+    foreach {y type w} [list $yn n 0.42 $yp p 0.84] {
+        set offset [pad_y $type $w]
+        foreach pad [list [expr {$y + $offset}] [expr {$y - $offset}]] {
+            rect m1 [expr {$xi - 1.15}] [expr {$pad - 0.115}] [expr {$xi + 0.145}] [expr {$pad + 0.115}]
+        }
+        rect m1 [expr {$xi + 0.105}] [expr {$y - 0.1}] [expr {$xi + 1.15}] [expr {$y + 0.1}]
+        via m1 [expr {$xi - 0.22}] $y
+    }
+    vwire m1 $pdb [expr {$ys - 6.8}] [expr {$yn + 0.1}]
+
+    # PDB down to the footer
+    lassign $::dac_footer_gate xg yg
+    stack m1 m3 $pdb [expr {$ys - 6.6}]
+    stack m1 m3 $xg $yg
+    # Left of the tree's output, to keep 1.34 um from the decoupling's plates, and across it on met2.
+    hwire m2 33.6 $pdb [expr {$ys - 6.6}]
+    via m2 33.6 [expr {$ys - 6.6}]
+    vwire m3 33.6 $yg [expr {$ys - 6.6}]
+    hwire m3 33.6 $xg $yg
+    square m3 33.6 $yg 0.15
+    vwire m1 [expr {$xi - 1.0}] [expr {$yp - 0.855}] [expr {$yi + 11.0}]
+    vwire m2 [expr {$xi - 0.22}] $yn [expr {$yi + 9.5}]
+    vwire m2 [expr {$xi - 0.22}] [expr {$yi + 1.0}] $yp
+    set xt [expr {$xi + 1.6}]
+    via li $xt [expr {$yi + 2.5}]
+    vwire m1 $xt [expr {$yi + 1.0}] [expr {$yi + 2.5}] 0.29
+    via m1 $xt [expr {$yi + 1.0}]
+    rail VDD [expr {$xi - 0.55}] [expr {$yi + 0.5}] [expr {$yi + 1.5}]
+    rail VSS [expr {$xi - 0.55}] [expr {$yi + 9.0}] [expr {$yi + 10.0}]
+    stack m1 m3 [expr {$xi - 1.0}] [expr {$yi + 11.0}]
+    hwire m3 36.2 [expr {$xi - 1.0}] [expr {$yi + 11.0}]
+    set pd_header [expr {$y0 + 432.5 + [pad_y p 5]}]
+    vwire m3 36.2 [expr {$yi + 11.0}] $pd_header
+    square m3 36.2 [expr {$yi + 11.0}] 0.15
+    stack m1 m3 36.2 $pd_header
 
     # SUBSTRATE TAPS
     foreach x [list 3.15 13.7 33.55] {
@@ -416,12 +520,13 @@ proc gate_row {y0 columns tracks {names {}}} {
 }
 
 # BUS DRIVER
-# The twelve sink units stand in one column, all in one orientation, with a dummy at each end. The
-# slot in the middle is kept for the IBIAS diode of the bias block and the one under the top dummy for
-# the NMOS mirror that feeds the PMOS diodes, which sit with source I right above the column. The
-# steering switches and S4 sit under the column, their logic under those.
+# The fourteen sink units stand in one column, all in one orientation. The slot in the middle is kept
+# for the IBIAS diode of the bias block and the one under the top unit for the NMOS mirror that feeds
+# the PMOS diodes, which sit with source I right above the column. The end slots held dummies until
+# the sink needed two more units. Their edge error is the same in every column, so the trim takes it.
+# The steering switches and S4 sit under the column, their logic under those.
 set sink_x 20.0
-set sink_slots {dummy 1 2 3 4 5 6 ibias 7 8 9 10 11 12 mirror dummy}
+set sink_slots {13 1 2 3 4 5 6 ibias 7 8 9 10 11 12 mirror 14}
 
 proc sink_y {y0 slot} {expr {$y0 + 28.0 + 6.0 * $slot}}
 
@@ -477,8 +582,8 @@ proc busdrv {y0} {
     # SINK COLUMN
     set unit {w 4 l 16 nf 1 m 1 guard 0}
     set pad [pad_y n 4]
-    set first [sink_y $y0 1]
-    set last [sink_y $y0 13]
+    set first [sink_y $y0 0]
+    set last [sink_y $y0 15]
     set bottom [expr {[sink_y $y0 0] - 3.0}]
     set top [expr {[sink_y $y0 15] + 3.0}]
     vwire m1 [expr {$xc - 9.55}] $yr $last 0.5
@@ -489,20 +594,10 @@ proc busdrv {y0} {
         set role [lindex $::sink_slots $slot]
         if {$role in {ibias mirror}} continue
         set y [sink_y $y0 $slot]
-        set name [expr {$role eq "dummy" ? "xsinkdummy$slot" : "xsink$role"}]
-        device $name sky130_fd_pr__nfet_01v8 $xc $y $unit
+        device xsink$role sky130_fd_pr__nfet_01v8 $xc $y $unit
         rect m1 [expr {$xc + 8.26}] [expr {$y - 0.15}] [expr {$xc + 9.3}] [expr {$y + 0.15}]
-        if {$role eq "dummy"} {
-            via m1 [expr {$xc - 8.145}] $y
-            hwire m2 [expr {$xc - 8.305}] [expr {$xc + 9.55}] $y
-            via m1 [expr {$xc + 9.55}] $y
-            foreach sign {-1 1} {
-                rect m1 [expr {$xc - 7.98}] [expr {$y + $sign * $pad - 0.115}] [expr {$xc + 9.3}] [expr {$y + $sign * $pad + 0.115}]
-            }
-        } else {
-            rect m1 [expr {$xc - 9.3}] [expr {$y - 0.15}] [expr {$xc - 8.26}] [expr {$y + 0.15}]
-            foreach sign {-1 1} {via m1 $xc [expr {$y + $sign * $pad}]}
-        }
+        rect m1 [expr {$xc - 9.3}] [expr {$y - 0.15}] [expr {$xc - 8.26}] [expr {$y + 0.15}]
+        foreach sign {-1 1} {via m1 $xc [expr {$y + $sign * $pad}]}
     }
     net_label NBIAS m2 [expr {$xc - 0.15}] [sink_y $y0 7] [expr {$xc + 0.15}] [sink_y $y0 8]
 
@@ -573,7 +668,7 @@ proc bias {y0} {
 # NMOS REFERENCE
 # Both units take the slot's gate vias onto the NBIAS line and their source onto the VSS line like
 # the sink units. The IBIAS diode's drain leaves to the left on met2 to the filter. The mirror's
-# drain (CUT) crosses the column on met3, because NBIAS holds met2 at x 20.
+# drain (PBIAS) crosses the column on met3, because NBIAS holds met2 at x 20.
 proc bias_reference {y0} {
     set xc $::sink_x
     set unit {w 4 l 16 nf 1 m 1 guard 0}
@@ -602,35 +697,65 @@ proc bias_reference {y0} {
     stack m2 m4 $xc $nbias_y
     net_label IBIAS m2 6.5 [expr {$::bias_ibias - 0.15}] 7.5 [expr {$::bias_ibias + 0.15}]
 
-    # CUT across the column
+    # PBIAS across the column
     via m2 [expr {$xc - 8.145}] $top
     hwire m3 [expr {$xc - 8.145}] 31.5 $top
     via m2 31.5 $top
     hwire m2 31.5 47.5 $top
     via m2 47.5 $top
-    set ::bias_cut_y $top
+    set ::bias_mirror_y $top
+
+    # KICK COMPENSATION
+    # One 16.5/16 gate between the anti-eclipse level and the bias switches, its bottom gate contact
+    # on met4 to the NBIAS line and both strips on PDX, which comes down on met4 from the gate row.
+    set xk 50.0
+    set yk [expr {$y0 + 80.0}]
+    set pad [pad_y n 16.5]
+    device xkick sky130_fd_pr__nfet_01v8 $xk $yk {w 16.5 l 16 nf 1 m 1 guard 0}
+    via m1 [expr {$xk - 8.145}] $yk
+    via m1 [expr {$xk + 8.145}] $yk
+    hwire m2 [expr {$xk - 8.145}] [expr {$xk + 8.145}] $yk
+    stack m1 m4 $xk [expr {$yk - $pad}]
+    hwire m4 $xc $xk [expr {$yk - $pad}] 0.5
+    stack m2 m4 $xc [expr {$yk - $pad}]
+    set ::bias_kick_x 56.3
+    set ::bias_kick_y $yk
+    stack m2 m4 $::bias_kick_x $yk
+
+    # substrate tap on the right, up to the VSS rail of the gate row
+    ptap_column 59.8 [expr {$yk - 7.0}] [expr {$yk + 7.0}]
+    via li 59.8 [expr {$yk + 6.5}]
+    vwire m1 59.8 [expr {$yk + 6.5}] [expr {$y0 + 101.0}] 0.29
+    via m1 59.8 [expr {$y0 + 101.0}]
 }
 
 # POWER DOWN AND COLUMN-LOAD GATE LINE
-# A gate row with the PD inverter, the NLOAD pull-down, the PBIAS pull-up and the cut switch, then
-# the column-load diode and its PMOS beside it, turned to share the row's rails. PBIAS leaves upward
-# on met3 at x 59.5 to the gate line of the PMOS diodes.
+# A gate row with the PD inverter, the NLOAD pull-down and the inverter that drives PDX, then the
+# column-load diode and its PMOS beside it, turned to share the row's rails. PBIAS arrives from the
+# mirror on the top track and leaves upward on met3 at x 59.5 to the gate line of the PMOS diodes.
 proc bias_switches {y0} {
     set columns {
         {50.5 PD VSS PDB VDD PDB}
         {52.9 PD VSS NLOAD - -}
-        {55.3 PDB - - VDD PBIAS}
-        {57.7 PDB CUT PBIAS - - 1}
+        {55.3 PDB VSS PDX VDD PDX}
     }
-    set ys [gate_row $y0 $columns {CUT PD PDB NLOAD PBIAS} {xpdb xnloadoff xpbiasoff xcut}]
+    set ys [gate_row $y0 $columns {PDX PD PDB NLOAD PBIAS} {xpdb xnloadoff xpdx}]
     set yn [expr {$y0 + 4.0}]
     set yp [expr {$y0 + 12.6}]
 
-    # CUT and PD arrive from the left
-    vwire m3 47.5 [expr {[dict get $ys CUT] - 0.15}] $::bias_cut_y
-    hwire m3 47.35 57.73 [dict get $ys CUT]
+    # The row's well reaches over to the column-load PMOS, which has no tap of its own.
+    rect nwell 56.0 [expr {$y0 + 11.3}] 59.5 [expr {$y0 + 14.8}]
+
+    # PBIAS and PD arrive from the left
+    vwire m3 47.5 [expr {[dict get $ys PBIAS] - 0.15}] $::bias_mirror_y
+    hwire m3 47.35 59.75 [dict get $ys PBIAS]
     via m2 48.6 [dict get $ys PD]
     hwire m3 48.6 49.75 [dict get $ys PD]
+
+    # PDX down to the kick compensation
+    hwire m3 55.27 [expr {$::bias_kick_x + 0.25}] [dict get $ys PDX] 0.5
+    via m3 $::bias_kick_x [dict get $ys PDX]
+    vwire m4 $::bias_kick_x $::bias_kick_y [dict get $ys PDX] 0.5
 
     # COLUMN-LOAD GATE LINE
     device xloaddiode sky130_fd_pr__nfet_01v8 63.0 $yn {w 2 l 2 nf 1 m 1 guard 0}
@@ -653,7 +778,6 @@ proc bias_switches {y0} {
     # PBIAS onto the gate of the column-load PMOS; it goes on up at x 59.5 to the PMOS diodes
     set ::bias_pbias_y [dict get $ys PBIAS]
     set ::bias_pd_y [dict get $ys PD]
-    hwire m3 57.92 59.75 $::bias_pbias_y
     set pad [expr {$yp - [pad_y p 2]}]
     stack m1 m3 59.5 $pad
     hwire m1 59.5 60.6 $pad 0.23
@@ -1173,13 +1297,13 @@ set floor {
     pbuf 640.0 20.0
     colload 640.0 22.0
 }
-set core_ports {VDD VSS IBIAS PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
+set core_ports {VDD VSS IBIAS VREF PD AZ CLP RD COL T0 T1 T2 T3 T4 T5 BUS COLUMN}
 
 # TULCA_REGION=NAME draws one region alone as the cell of its block, with that block's ports, so that
 # it can be checked against its own schematic. The bias block and azstage share rows and are drawn
 # only within the core.
 set block_ports {
-    trimdac {VDD VSS PD T0 T1 T2 T3 T4 T5 VCLAMP}
+    trimdac {VDD VSS VREF PD T0 T1 T2 T3 T4 T5 VCLAMP}
     busdrv {VDD VSS NBIAS RD PD COL COUT BUS}
     pbuf {VDD VSS PBIAS COLUMN VS}
     colload {COLUMN NLOAD VSS VDD PBIAS ECLIPSE RD PD}
