@@ -19,6 +19,9 @@ MODES = [
     ("tied", "String on VDD", "vreftied=1"),
 ]
 
+# Rows of the clean mode. signoff judges them on the tied runs too, where they miss by design.
+CLEAN_ROWS = {"dark_supply", "supply_step_az"}
+
 # printed figure, label, unit, format
 FIGURES = [
     ("supply_v", "Supply", "V", "{:.2f}"),
@@ -33,6 +36,7 @@ COEFFICIENTS = ["dark_supply_mv_per_v", "dark_temp_mv_per_k", "step_first_vv", "
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: (?P<at>[^:]*))?: (?P<figures>.+)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
+ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>[\w ]+?)(?: on the schematic)?: ")
 
 
 class SupplyError(Exception):
@@ -104,13 +108,21 @@ def command(mode, corner):
     return words + ["--out", f"{OUT}/{mode}/{corner}"]
 
 
+def only_clean_rows_missed(text):
+    """Whether every row that a run did not meet is a row of the clean mode, and at least one row was judged."""
+    verdicts = [ROW.match(line) for line in text.splitlines()]
+    verdicts = [match for match in verdicts if match]
+    return bool(verdicts) and all(match["verdict"] == "met" or match["name"] in CLEAN_ROWS for match in verdicts)
+
+
 def run(mode, corner):
     parameter = dict((name, at) for name, _, at in MODES)[mode]
     result = subprocess.run(command(mode, corner), cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (ROOT / OUT / mode).mkdir(parents=True, exist_ok=True)
     (ROOT / OUT / mode / f"{corner}.txt").write_text(text)
-    if result.returncode != 0:
+    tolerated = parameter is not None and result.returncode == 1 and only_clean_rows_missed(text)
+    if result.returncode != 0 and not tolerated:
         raise SupplyError(f"signoff sim at {corner} in the {mode} mode exited {result.returncode}, "
                           f"see {OUT}/{mode}/{corner}.txt")
     return parse_run(corner, text, parameter)

@@ -47,6 +47,11 @@ class ParseRun(unittest.TestCase):
         self.assertEqual(figures["dark_supply_mv_per_v"], 310.63)
         self.assertEqual(figures["step_first_vv"], 0.30942)
 
+    def test_tied_runs_may_miss_only_the_clean_rows(self):
+        self.assertTrue(supply.only_clean_rows_missed(read("supply_tt_tied_rows.txt")))
+        self.assertFalse(supply.only_clean_rows_missed(read("supply_tt_tied_other_row.txt")))
+        self.assertFalse(supply.only_clean_rows_missed(read("supply_tt_tied_no_rows.txt")))
+
     def test_other_mode_fails(self):
         cases = [("supply_tt_tied.txt", None, "ran with vreftied=1.0"),
                  ("supply_tt.txt", "vreftied=1", "ran with no parameter"),
