@@ -1,6 +1,6 @@
 # TULCA column readout channel
 
-TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 24 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes.
+TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 28 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes. VCLAMP comes from a 6-bit resistor-string DAC whose string hangs from VREF. We recommend driving VREF from a clean 1.5 V reference (the clean-reference mode), and every row below is held in that mode. Tied to VDD, the channel works as the first release did.
 
 All figures in this sheet come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 41b788b unless a row names another run. That run simulates the core as extracted from its layout (capacitance only) with the pixel's schematic, so every transistor figure below is extracted unless it says schematic. The note "Every row at each corner, schematic against extracted" sets every row at each corner against the schematic.
 
@@ -9,6 +9,7 @@ All figures in this sheet come from the `signoff run signoff/tulca.toml` inside 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
+| VREF | supply | top of the trim DAC's string, from the bank's reference buffer or tied to VDD |
 | IBIAS | input | 2 uA reference current into an NMOS diode |
 | PD | input | high powers the channel down |
 | RST, SEL | input | pixel reset and row select |
@@ -26,9 +27,13 @@ All figures in this sheet come from the `signoff run signoff/tulca.toml` inside 
 |---|---|
 | Supply | 1.7 to 1.9 V |
 | Temperature | -20 to 85 C |
-| IBIAS | 2 uA |
+| IBIAS | 2 uA, within 7 % of its value at the trim |
+| VREF, clean-reference mode | 1.5 V, within 3 % (1.455 to 1.545 V) |
+| VREF, other mode | tied to VDD |
 | Bus load | 2 pF |
-| Logic inputs | rail to rail, 2 ns edges |
+| Logic inputs | rail to rail, 2 to 10 ns edges |
+
+Each column loads VREF with 12.0 uA at tt (10.8 uA at ss_cold, 13.6 uA at ff_hot) and with leakage only in power-down. The reference buffer of a bank of N columns must therefore have an output resistance of 640/N ohm or less, a decoupling of N x 31 pF or more and a supply rejection of 40 dB or more. The benches model this per column as 640 ohm and 31.25 pF in front of VREF, with 1 % of the supply's change on the source.
 
 ## Line sequence
 
@@ -49,10 +54,12 @@ The limits that the benches hold are:
 |---|---|---|
 | VRD low at the start of each RST pulse | 100 ns | flushed reset, design review finding R2 |
 | AZ falls before CLP | 20 ns or more | S1 must open while S2 still holds COUT |
-| first sample after PD release | 1.78 us or more at ss_cold | wakeup row |
-| second sample, RD high before COL rises | 1.5 us (COUT moves at most 1.5 mV when it is held 20 us) | late_read row |
-| column read, COL high before the bus is read | 80 ns or more (settling to 1 mV takes 78.5 ns at ss_hot) | settling row |
+| first sample after PD release | 1 us or more | wakeup and wakeup_goal rows |
+| second sample, RD high before COL rises | 1.5 us to 24 us | late_read row |
+| column read, COL high before the bus is read | 100 ns | settling and settling_bias_margin rows |
 | SEL and RD fall after COL | 10 ns or more | design review finding R8 |
+
+The largest array that the channel serves is 480 columns in two banks. Each bank reads its 240 columns one after another at 100 ns a read, so the last column of a bank holds its second sample for 24 us, and COUT must not drift over that hold (late_read).
 
 COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before COL falls. The sink stays on COUT only while RD is high, so during the first sample only the current of source I flows into the DAC (0.78 uA at tt and 0.64 to 0.97 uA over the corners, the project row clamp_current).
 
@@ -122,7 +129,9 @@ An overexposed pixel then reads the clamp level against a floored first sample. 
 
 ## Trim at wafer test
 
-The dark output is set once per die by a 6-bit successive-approximation search (rtl/tulca_trim_sar.sv). After reset the trial code is 32. The tester then runs one dark line per step and answers whether BUS, read before COL falls, lies above 0.45 V + VDD/900, which is the target plus half a DAC step. The search clears the trial bit when the answer is yes, keeps it otherwise, and tries the next lower bit. After six answers it holds the code and raises done. Because the comparison carries half a step, the held code rounds instead of truncating, and the dark output ends within about half a step (2.1 mV at 1.9 V) of 0.45 V.
+The dark output is set once per die by a 6-bit successive-approximation search (rtl/tulca_trim_sar.sv). After reset the trial code is 32. The tester then runs one dark line per step and answers whether BUS, read before COL falls, lies above 0.45 V plus half a nominal DAC step, VREF/750 (2.0 mV at 1.5 V) in the clean-reference mode and VDD/750 with VREF tied to VDD. The search clears the trial bit when the answer is yes, keeps it otherwise, and tries the next lower bit. After six answers it holds the code and raises done. Because the comparison carries half a step, the held code rounds instead of truncating, and with an exact comparator the dark output ends within half a step of 0.45 V.
+
+A tester comparator is uncertain near its threshold. If it may answer either way within 0.5 mV of its threshold, a wrong answer can only come from a trial level that close to the threshold, and the smallest cleared trial is still the code above the held one. The held bus then lies within half a step plus 0.5 mV of 0.45 V: 2.6 mV with VREF at 1.545 V, and 3.1 mV with VREF tied to a 1.9 V supply at ss_cold, where one code moves the bus by 1.025 nominal steps. Both stay inside the 4 mV of the dark-trim row, which the step check of the last line of the procedure confirms.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -135,15 +144,17 @@ The dark output is set once per die by a 6-bit successive-approximation search (
 
 The procedure at wafer test is:
 
-1. Power the die at the supply and temperature at which the sensor will run, with PD low and IBIAS at 2 uA, for at least 2 us.
+1. Power the die at the supply and temperature at which the sensor will run, with PD low, IBIAS at 2 uA and VREF at its operating value, for at least 2 us, and discard the first line (see Line sequence).
 2. Keep the array dark. The photocurrent must stay well below 0.1 nA, which moves the bus by about 0.35 mV over a 1 us integration.
 3. Reset the search, then pulse start with one clock before the first line.
-4. Run six dark lines. At each, compare BUS with 0.45 V + VDD/900 before COL falls and clock the answer in.
+4. Run six dark lines. At each, compare BUS with 0.45 V plus half a step (VREF/750, or VDD/750 with VREF tied to VDD) before COL falls and clock the answer in.
 5. Read code[5:0] once done is high, run one more dark line to check that the bus lies within 4 mV of 0.45 V, and store the code in the die's trim register, which drives T0 to T5.
 
-The trim holds only near the conditions at which it was made, because the dark level moves by about 0.31 V/V with the supply and by -0.12 to -0.18 mV/K with temperature (Supply and temperature, below). After a trim that leaves about 2 mV of rounding error, the 4 mV limit then holds within about 6 mV of the trim supply and 11 K of the trim temperature. A sensor that runs over a wider range should trim at its operating point in the field, or take VCLAMP from the clean reference of the bias bank that comes later.
+In the clean-reference mode the dark level moves by 9 to 21 mV/V with the supply and by @@TEMP mV/K with temperature (Supply and temperature, above), so after a trim that leaves up to about 2 mV the 4 mV limit holds within about 0.1 V of the trim supply (2 mV over 21 mV/V at ff_hot) and within about @@KELVIN K of the trim temperature. With VREF tied to VDD it moves by about 0.34 V/V with the supply, and the limit then holds only within about 6 mV of the trim supply.
 
-The DAC step is VDD/450 (4.0 mV at 1.8 V). Code 32 gives 0.548 V at tt with no load, and the window runs from 0.42 to 0.67 V at tt (trim DAC block bench, `signoff sim signoff/tulca.toml trimdac --corner tt`, schematic). The trim runs chose codes 23 to 40 over the five corners, at least 23 codes from either end.
+The DAC string has 375 units, with code 0 at 94 units and code 63 at 0.419 of VREF, so one step is VREF/375 (4.0 mV at 1.5 V, 4.5 to 5.1 mV on VDD). The string's taps and VREF's range were chosen together, so that both modes trim at least 8 codes from either end with VREF anywhere in its tolerance (project rows trim_code, trim_code_tolerance and trim_code_tied). Over the five corners the trim search chose:
+
+@@TRIMTABLE
 
 ## Core size
 
@@ -153,11 +164,35 @@ The core (everything but the pixel) is a strip 75 um wide and 662 um tall (49,65
 
 ## Power down
 
-With PD high the PMOS reference branch is cut, PBIAS is pulled to VDD, the column-load gate line to VSS, the bus sink is parked off both outputs and the DAC header opens. The IBIAS diode stays connected, so NBIAS keeps its charge and the channel draws only the 2 uA of IBIAS (2.03 uA at tt). With IBIAS absent it draws 11 nA at tt (power bench in the CI run) and about 0.2 uA at ff_hot (`signoff sim signoff/tulca.toml power --corner ff_hot` on the schematic before the core was drawn), where it comes from was not traced. A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down (1.78 us at ss_cold). NBIAS is kicked by about 0.1 V when the bus sink restarts and takes 1.4 us to return within 1 mV (design note "Wake-up set by a kick on NBIAS"). VCLAMP takes 0.89 us. PBIAS takes 2.8 us to come within 1 mV, but the bus moves only about 0.2 mV for each mV of PBIAS, because source I is degenerated (short simulations of the design review on the schematic).
+Every node that must recover after power-down is held at its operating level through it:
+
+- The PMOS reference branch keeps running and nothing pulls PBIAS or NBIAS, so the bias lines do not move.
+- The bus sink is parked off both outputs. Its drain falls to VSS and its units give charge back to NBIAS when they restart, so a 16.5/16 NMOS gate on NBIAS, switched from PD through two local inverters, forms its channel as PD falls and takes that charge back.
+- The DAC's header and footer open both ends of the string, and an NMOS switch opens the switch tree from VCLAMP, so VCLAMP holds its level on the 1 pF decoupling.
+- NLOAD, the column-load gate line, is pulled to VSS. This stops the column load and the anti-eclipse replica. It is a small line and is back within 1 mV 0.16 us after the release.
+
+| Quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Supply current in power-down, IBIAS and the column's share of VREF included (uA) | 9.45 | | 9.85 |
+| The same with IBIAS absent (nA) | 11.8 | | 237 |
+| Wake-up to 1 mV (us) | | 0.98 | 0.64 |
+| Line after 100 us of power-down against a line never powered down (mV) | | | 0.0022 |
+
+Power-down is a standby rather than a cut-off. Of its 9.45 uA, 2 uA is IBIAS itself and 2 uA the PMOS reference branch, 1 uA flows from the column-load PMOS into the NLOAD pull-down, and about 4 uA is the front buffer's source, which keeps running because PBIAS does. A sensor that needs less must remove IBIAS, which leaves only leakage, and then give the channel the wake-up of the first release (1.78 us at ss_cold).
+
+A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down. Its budget at ss_cold is:
+
+| Term | Time |
+|---|---|
+| First sample until the line reads within 1 mV, PD never asserted | 0.92 us |
+| Added by power-down and its release | 0.06 us |
+| Wake-up from PD release | 0.98 us |
+
+The first term is set by VCLAMP. As auto-zero starts, S2 dumps COUT onto VCLAMP and moves it by up to about 100 mV, and the DAC's output resistance brings it back on the 1 pF decoupling, filtered by the auto-zero loop. The recoveries of the bias nets with the clocks idle after PD release are 0.56 us for VCLAMP, 0.42 us for PBIAS, 0.36 us for NBIAS and 0.16 us for NLOAD, and only VCLAMP's shows at the bus. The figures of this section come from the power and wakeup benches at the corners named, on the extracted core at commit ce98c29 (`signoff sim signoff/tulca.toml power --corner tt`, and the same for the other benches and corners). The floor with PD never asserted was run from a copy whose wake-up deck leaves PD low (the note "Wake-up with VCLAMP held and a smaller decoupling").
 
 ![Read error against the time from PD release to the end of the first sample, and the bias nets after PD release with the clocks idle, ss_cold](wakeup.png)
 
-The wake-up plot is drawn from the same run as the plots above. Its upper half shows each first-sample length that the wakeup bench ran, and its lower half the recovery of VCLAMP, PBIAS and NBIAS against their values at 7 us.
+The wake-up plot is drawn from the run named below the other plots. Its upper half shows each first-sample length that the wakeup bench ran, and its lower half the recovery of VCLAMP, PBIAS and NBIAS against their values at 7 us.
 
 ## Read noise
 
