@@ -322,3 +322,43 @@ The first release was tried by four reviewers who had no part in it, on scratch 
      - minor
      - The documents no longer claim that extraction raises the FPN, and the corner table pools five seed sets on each netlist at tt. scripts/alpha.py takes the factor from the kit's model file, and S2 is 2 um wide.
      - tests/test_alpha.py, the pooled FPN in the note "Every row at each corner, schematic against extracted", fpn at every corner
+
+Review of the second-release plan
+---------------------------------
+
+The plan's section "Second release: a column of a sensor" was read by one reviewer who had no part in it, against the specification and the landed files, by hand calculation. Nothing was simulated. W4 and W5 concern the column tile as well, and their parts on the tile stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At VREF 1.5 V with the first release's taps the code-32 dark bus falls to about 356 mV at ss_hot, the trim needs code 59 or more, and with VREF 2.8 % low dark_trim fails.
+     - serious
+     - The string has 375 units with code 0 at 94, one step is VREF/375, and VREF is 1.5 V within 3 %. Both modes trim inside codes 15 to 51.
+     - trim_code, trim_code_tolerance and trim_code_tied at every corner, dark_trim, dark_trim_tolerance and dark_trim_tied
+   * - W2
+     - Light during one reset lowers that reset's level (1.2 mV at the bus for 1 nA, about 20 mV for 20 nA), and steady-light lines cannot show it, because the drops of two lit resets cancel.
+     - serious
+     - The model's reset level falls with the photocurrent during RST, fitted from lit resets at 1 to 160 nA.
+     - model_agreement, with the line lit through the frame reset only
+   * - W3
+     - Series switches cannot reach a 1 us wake-up. The sink's drain kicks NBIAS by 99 mV on restart, and VCLAMP through the auto-zero loop alone needs 1.03 us.
+     - moderate
+     - The bias lines run through power-down, a gate on NBIAS takes back the sink's kick, VCLAMP holds on its decoupling behind an isolation switch, and the decoupling is 1 pF.
+     - wakeup and the project rows wakeup_goal (1 us at ss_cold) and long_power_down (100 us at ff_hot)
+   * - W4
+     - A row-wide BUS track would join the outputs of a bank, and the late read at the longest hold of the largest array was never run.
+     - moderate
+     - The datasheet states the largest array, 480 columns in two banks, and late_read holds COUT for 24 us, the last read of a bank. BUS as a pin of each tile is part of the column tile.
+     - late_read at every corner; the tile's pins stay open with the column tile
+   * - W5
+     - The tile and the pixel are bounded apart and need not abut.
+     - moderate
+     - One pitch parameter for both and an array cell under LVS.
+     - open: the column tile
