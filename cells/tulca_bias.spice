@@ -28,12 +28,12 @@ xnloadoff NLOAD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * In power-down the bus sink's drain sits at VSS, and when PARK turns on it rises, so the sink units
 * leave triode and push about 0.7 pC onto NBIAS. This gate takes the same charge back as PDX falls
 * and its channel forms. With a twelve-unit sink, three units of area left +9 mV on NBIAS and four
-* left -8 mV at ss_cold, and tt and ff_hot split the same way, so it is 4.1 units for fourteen.
+* left -8 mV at ss_cold, and tt and ff_hot split the same way, so it is 4.95 units for a sink of 16.8.
 xpdbn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdbp PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpdxn PDX PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdxp PDX PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xkick PDX NBIAS PDX VSS sky130_fd_pr__nfet_01v8 w=16.5 l=16 ad=4.785 as=4.785 pd=33.58 ps=33.58
+xkick PDX NBIAS PDX VSS sky130_fd_pr__nfet_01v8 w=19.8 l=16 ad=5.742 as=5.742 pd=40.18 ps=40.18
 
 * ANTI-ECLIPSE LEVEL
 * Dark replica of the pixel and column line, less 0.1 V, for the clamp in tulca_colload.

@@ -1,22 +1,22 @@
 .subckt tulca_busdrv VDD VSS NBIAS RD PD COL COUT BUS
 
 * BUS SINK
-* 28 uA as fourteen NMOS units of the bias chain (4/16 each), so its ratio error stays near 0.1 %.
-* Twelve units settled in 102 ns at ss_hot with IBIAS 30 % low and 10 ns clock edges.
-xsink1 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink2 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink3 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink4 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink5 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink6 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink7 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink8 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink9 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink10 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink11 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink12 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink13 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink14 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 33.6 uA as fourteen NMOS of 4.8/16, each 1.2 units of the bias chain, so its ratio error stays near 0.1 %.
+* At 4/16 they settled in 100.1 ns at ss_hot with IBIAS 30 % low and 10 ns clock edges.
+xsink1 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink2 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink3 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink4 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink5 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink6 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink7 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink8 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink9 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink10 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink11 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink12 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink13 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsink14 SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * STEERING
 * The sink never stops while PD is low: RD moves its current between COUT and VDD.

@@ -520,10 +520,12 @@ proc gate_row {y0 columns tracks {names {}}} {
 }
 
 # BUS DRIVER
-# The fourteen sink units stand in one column, all in one orientation. The slot in the middle is kept
+# The fourteen sink devices stand in one column, all in one orientation. The slot in the middle is kept
 # for the IBIAS diode of the bias block and the one under the top unit for the NMOS mirror that feeds
 # the PMOS diodes, which sit with source I right above the column. The end slots held dummies until
 # the sink needed two more units. Their edge error is the same in every column, so the trim takes it.
+# The sink devices are 4.8 um wide against the 4 um of the two bias units, which still leaves room
+# between the gate pads of neighbouring slots.
 # The steering switches and S4 sit under the column, their logic under those.
 set sink_x 20.0
 set sink_slots {13 1 2 3 4 5 6 ibias 7 8 9 10 11 12 mirror 14}
@@ -580,8 +582,8 @@ proc busdrv {y0} {
     net_label BUS m1 36.105 [expr {$yr - 1.0}] 36.335 [expr {$yr + 1.0}]
 
     # SINK COLUMN
-    set unit {w 4 l 16 nf 1 m 1 guard 0}
-    set pad [pad_y n 4]
+    set unit {w 4.8 l 16 nf 1 m 1 guard 0}
+    set pad [pad_y n 4.8]
     set first [sink_y $y0 0]
     set last [sink_y $y0 15]
     set bottom [expr {[sink_y $y0 0] - 3.0}]
@@ -706,12 +708,12 @@ proc bias_reference {y0} {
     set ::bias_mirror_y $top
 
     # KICK COMPENSATION
-    # One 16.5/16 gate between the anti-eclipse level and the bias switches, its bottom gate contact
+    # One 19.8/16 gate between the anti-eclipse level and the bias switches, its bottom gate contact
     # on met4 to the NBIAS line and both strips on PDX, which comes down on met4 from the gate row.
     set xk 50.0
     set yk [expr {$y0 + 80.0}]
-    set pad [pad_y n 16.5]
-    device xkick sky130_fd_pr__nfet_01v8 $xk $yk {w 16.5 l 16 nf 1 m 1 guard 0}
+    set pad [pad_y n 19.8]
+    device xkick sky130_fd_pr__nfet_01v8 $xk $yk {w 19.8 l 16 nf 1 m 1 guard 0}
     via m1 [expr {$xk - 8.145}] $yk
     via m1 [expr {$xk + 8.145}] $yk
     hwire m2 [expr {$xk - 8.145}] [expr {$xk + 8.145}] $yk
