@@ -1,6 +1,6 @@
 # TULCA column readout channel
 
-TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 24 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes.
+TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 34 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes.
 
 All figures in this sheet come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 41b788b unless a row names another run. That run simulates the core as extracted from its layout (capacitance only) with the pixel's schematic, so every transistor figure below is extracted unless it says schematic. The note "Every row at each corner, schematic against extracted" sets every row at each corner against the schematic.
 

@@ -20,7 +20,7 @@ Along the right edge run a met3 channel for the vertical signals between regions
 ## Matching
 
 - Source I (48/4 um as four 12/4 fingers) stands between the two PMOS diodes of PBIAS (6/15 each) in one row on one VDD well, all with the gate along x. Their bottom gate contacts share one met1 line, PBIAS. The NMOS mirror that feeds the diodes sits in the top slot of the sink column, 30 um below.
-- The twelve sink units (4/16), the IBIAS diode (middle slot) and the mirror (top slot) form one column in one orientation, with a dummy at each end.
+- The fourteen sink devices (4.8/16), the IBIAS diode (middle slot) and the mirror (second slot from the top), both 4/16, form one column in one orientation. The end slots hold sink devices, not dummies.
 - S1 and its dummies are mirrored about the G spine (met1, x 27). The S1 halves (PMOS 0.84/0.5 over low-threshold NMOS 0.84/0.15) stand on the left with D on their outer strips, and the dummies (0.42/0.5 and 0.42/0.15) on the right with both strips on G. Each half's gate line runs on the side away from the spine.
 - G runs on met4 at y 604.5 from the spine to M's gate and on to the top plate of CH, 16 um in all, over a met3 plate on VSS from x 27.55 to 41.2 with a hole at M's via stack. The plate stops 1.37 um short of the MIM, outside the 1.34 um of capm.11. S3's drain (D) crosses under it on met2, and M's D and COUT lines run on met2 1 to 4 um below it.
 - The clock inverters sit at the left edge, 11.8 um from the spine. Apart from S1's own gate lines, the nearest clock metal is the AZB met3 line 2.2 um below the spine and the AZ met3 line 1.7 um above it. Both are 6.7 um from the G wire.
