@@ -47,6 +47,9 @@ Extracted core at commit 092acff:
 | FPN, 40 seeds | ss_hot | 0.306 mV rms | `signoff sim signoff/tulca.toml fpn --corner ss_hot` |
 | Trim code, VREF 1.5 V | ss_hot | 50 (1.20 mV left) | `signoff sim signoff/tulca.toml trim --corner ss_hot` |
 | Trim code, VREF 1.455 V | ss_hot | 54 (0.51 mV left) | same run |
+| Linear range | ss_cold | 384.0 mV | `signoff sim signoff/tulca.toml ramp --corner ss_cold` |
+| Eclipse margin | ss_cold | 60.1 mV | `signoff sim signoff/tulca.toml eclipse --corner ss_cold` |
+| Read noise at 85 C | ff_hot | 466 uV rms | `signoff sim signoff/tulca.toml noise --corner ff_hot` |
 
 The falling edge sets every settling figure above. The rising edge at 1.4 uA and 10 ns edges takes 61.3 ns at ss_hot, against 63.4 ns before.
 
