@@ -138,6 +138,11 @@ def revision():
 
 
 # DOCUMENT
+def in_sentence(heading):
+    """A heading as it reads inside a sentence, with its acronyms kept (String on VDD, string on VDD)."""
+    return heading[:1].lower() + heading[1:]
+
+
 def document(results, made_on):
     """results maps each mode of MODES that was run to {corner: figures}."""
     lines = [
@@ -170,14 +175,14 @@ def document(results, made_on):
     lines.append("")
     for mode, by_corner in results.items():
         for corner, figures in by_corner.items():
-            lines += [f"## {corner}, {headings[mode].lower()}", "", "    " + " ".join(command(mode, corner)), "",
+            lines += [f"## {corner}, {in_sentence(headings[mode])}", "", "    " + " ".join(command(mode, corner)), "",
                       f"Run folder {OUT}/{mode}/{corner}/spec/{BENCH}.", "",
                       "| Quantity | Value | Unit |", "|---|---|---|"]
             for name, label, unit, form in FIGURES:
                 lines.append(f"| {label} | {form.format(figures[name])} | {unit} |")
             lines.append("")
     for mode, by_corner in results.items():
-        lines += [f"## Largest magnitude over the corners, {headings[mode].lower()}", "",
+        lines += [f"## Largest magnitude over the corners, {in_sentence(headings[mode])}", "",
                   "| Quantity | Value | Unit | Corner |", "|---|---|---|---|"]
         for name, label, unit, form in FIGURES:
             if name in COEFFICIENTS:
