@@ -103,19 +103,19 @@ The three plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from t
 
 ## Supply and temperature
 
-The dark level follows the supply because VCLAMP is a fraction of VDD, and the trim holds only at the supply and temperature at which it was made (design review, finding L4). At code 32, on the extracted core with the pixel's schematic, the supply bench gives:
+In the clean-reference mode VCLAMP is a fraction of VREF rather than of VDD, so the dark level barely follows the supply. Tied to VDD, it follows at about 0.34 V/V, and supply noise present as CLP falls is held like the dark level itself, common to every column of the row, which shows as banding. At code 32, on the extracted core with the pixel's schematic, the supply bench gives:
 
 | Quantity | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|
-| Dark bus level (mV) | 461.1 | 434.9 | 418.4 | 487.5 | 433.2 |
-| Dark level against supply (mV/V) | 311 | 310 | 307 | 314 | 314 |
-| Dark level against temperature (mV/K) | -0.161 | -0.128 | -0.183 | -0.116 | -0.134 |
-| Supply step in auto-zero, at the bus (V/V) | 0.309 | 0.309 | 0.306 | 0.313 | 0.309 |
-| Supply step in the second sample, at the bus (V/V) | 0.029 | 0.025 | 0.024 | 0.030 | 0.030 |
+| Dark level against supply, clean reference (mV/V) | 14.5 | 13.1 | 9.0 | 20.8 | 16.0 |
+| Dark level against supply, VREF on VDD (mV/V) | 342 | 340 | 338 | 345 | 344 |
+| Supply step in auto-zero, at the bus, clean reference (V/V) | 0.013 | 0.013 | 0.010 | 0.018 | 0.014 |
+| Supply step in auto-zero, at the bus, VREF on VDD (V/V) | 0.340 | 0.339 | 0.338 | 0.343 | 0.342 |
+| Dark level against temperature, clean reference (mV/K) | -0.196 | -0.164 | -0.219 | -0.135 | -0.168 |
 
-The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply. The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. The figures come from `make supply` on commit 3bdc051, whose table (Dark level against supply and temperature) gives the command and run of each corner.
+The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply, and with VREF's source moving by 1 % of the supply's change, the rejection asked of the reference buffer. About 3 mV/V of the clean mode's coefficient is that 1 %, passed on by the string. The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. A step in the second sample reaches the bus at 0.030 V/V or less in both modes, because S2 has opened by then. The figures come from `make supply` on commit @@SUPPLYCOMMIT, whose tables (Dark level against supply and temperature) give the command and run of each corner. The project rows dark_supply (30 mV/V at most) and supply_step_az (0.03 V/V at most) hold the clean mode at every corner.
 
-A die trimmed at 1.8 V and 27 C therefore reads about 31 mV low at 1.7 V and about 9 mV low at 85 C. Supply noise present as CLP falls is held like the dark level itself, at about 0.31 V/V, and is common to every column of the row. Once the clamp has opened, the bus sees less than 0.03 V/V.
+A die trimmed at 1.8 V and 27 C in the clean mode therefore reads about 1.5 mV low at 1.7 V and about 11 mV low at 85 C.
 
 ## Bias current
 
@@ -150,7 +150,7 @@ The procedure at wafer test is:
 4. Run six dark lines. At each, compare BUS with 0.45 V plus half a step (VREF/750, or VDD/750 with VREF tied to VDD) before COL falls and clock the answer in.
 5. Read code[5:0] once done is high, run one more dark line to check that the bus lies within 4 mV of 0.45 V, and store the code in the die's trim register, which drives T0 to T5.
 
-In the clean-reference mode the dark level moves by 9 to 21 mV/V with the supply and by @@TEMP mV/K with temperature (Supply and temperature, above), so after a trim that leaves up to about 2 mV the 4 mV limit holds within about 0.1 V of the trim supply (2 mV over 21 mV/V at ff_hot) and within about @@KELVIN K of the trim temperature. With VREF tied to VDD it moves by about 0.34 V/V with the supply, and the limit then holds only within about 6 mV of the trim supply.
+In the clean-reference mode the dark level moves by 9 to 21 mV/V with the supply and by -0.14 to -0.22 mV/K with temperature (Supply and temperature, above), so after a trim that leaves up to about 2 mV the 4 mV limit holds within about 0.1 V of the trim supply (2 mV over 21 mV/V at ff_hot) and within about 9 K of the trim temperature. With VREF tied to VDD it moves by about 0.34 V/V with the supply, and the limit then holds only within about 6 mV of the trim supply.
 
 The DAC string has 375 units, with code 0 at 94 units and code 63 at 0.419 of VREF, so one step is VREF/375 (4.0 mV at 1.5 V, 4.5 to 5.1 mV on VDD). The string's taps and VREF's range were chosen together, so that both modes trim at least 8 codes from either end with VREF anywhere in its tolerance (project rows trim_code, trim_code_tolerance and trim_code_tied). Over the five corners the trim search chose:
 
