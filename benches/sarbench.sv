@@ -22,7 +22,7 @@ module tulca_sarbench;
   logic       clk, rst_n, start, above;
   logic [5:0] code;
   logic       done;
-  logic       rst, sel, vrd, az, clp, rd, col, read;
+  logic       rst, sel, vrd, az, clp, rd, col, read, outside;
   real        iphoto, pix, bus, shift;
   logic       sweeping;
   logic [5:0] sweep_code;
@@ -30,11 +30,11 @@ module tulca_sarbench;
 
   tulca_trim_sar search (.clk, .rst_n, .start, .above, .code, .done);
   tulca_line timing (.rst, .sel, .vrd, .az, .clp, .rd, .col, .iphoto, .read);
-  tulca_channel channel (.pd(1'b0), .rst, .sel, .vrd, .az, .clp, .rd, .col, .trim, .iphoto,
-                         .source_shift(shift), .pix, .bus);
+  tulca_channel channel (.pd(1'b0), .rst, .sel, .vrd, .az, .clp, .rd, .col, .trim, .ibias(2.0e-6), .iphoto,
+                         .source_shift(shift), .pix, .bus, .outside);
 
   real   nominal_gate [0:63];  // gate_az as loaded
-  real   dark_gate;            // read gate less gate_az, dark, no shift
+  real   dark_gate;            // read gate less gate_az and the code's steps, dark, no shift
   real   sweep [0:63];         // bus of each code in this case
   int    part, parts, case_number, cases_run, failures;
   string case_name;
@@ -69,13 +69,13 @@ module tulca_sarbench;
   endfunction
 
   // PLACING THE DARK LEVEL
-  // The dark read gate is gate_az[trim] + alpha * source_shift plus a term that no code changes,
-  // taken from one line at the start. The shift returned puts the bus at code `at` a fraction of
+  // The dark read gate is gate_az[trim] + alpha * source_shift plus the code's hold and read
+  // steps and a term that no code changes, taken from one line at the start. The shift returned puts the bus at code `at` a fraction of
   // that code's step below THRESHOLD (above it for a negative fraction). Shifts reach 0.8 V, far
   // beyond any mismatch of source I, because they stand for the whole spread of dark levels that
   // the trim has to cover.
   function automatic real predicted(input int at, input real shift_value);
-    return bus_of(channel.gate_az[at] + dark_gate + channel.alpha * shift_value);
+    return bus_of(channel.gate_az[at] + channel.code_steps(at) + dark_gate + channel.alpha * shift_value);
   endfunction
 
   function automatic real place(input int at, input real fraction);
@@ -86,7 +86,8 @@ module tulca_sarbench;
     shift_value = 0.0;
     repeat (4) begin
       step = predicted(upper, shift_value) - predicted(lower, shift_value);
-      shift_value = (gate_of(THRESHOLD - fraction * step) - channel.gate_az[at] - dark_gate) / channel.alpha;
+      shift_value = (gate_of(THRESHOLD - fraction * step) - channel.gate_az[at] - channel.code_steps(at) - dark_gate)
+                    / channel.alpha;
     end
     return shift_value;
   endfunction
@@ -101,7 +102,8 @@ module tulca_sarbench;
   // stands for the widest DAC of the design review (4.33 mV at ff and 1.9 V).
   task automatic wide_tables(input int at, input real fraction);
     for (int other = 0; other < 64; other++)
-      channel.gate_az[other] = gate_of(THRESHOLD - fraction * WIDE_STEP + (other - at) * WIDE_STEP) - dark_gate;
+      channel.gate_az[other] = gate_of(THRESHOLD - fraction * WIDE_STEP + (other - at) * WIDE_STEP) - dark_gate
+                               - channel.code_steps(other);
   endtask
 
   // TESTER
@@ -293,7 +295,7 @@ module tulca_sarbench;
     sweep_code = 6'd32;
     fork
       dark_line();
-      @(posedge read) dark_gate = gate_of(bus) - channel.gate_az[32];
+      @(posedge read) dark_gate = gate_of(bus) - channel.gate_az[32] - channel.code_steps(32);
     join
     sweeping = 1'b0;
 

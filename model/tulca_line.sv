@@ -26,9 +26,14 @@ module tulca_line (
   end
 
   task automatic line(input real current);
+    lit_line(current, 1011.0, 2011.0);
+  endtask
+
+  // Light from `on` to `off` ns after the line starts, which can span the resets and samples
+  task automatic lit_line(input real current, input real on, input real off);
     fork
       begin #11 rst = 1; vrd = 0; #100 vrd = 1; #900 rst = 0; end
-      begin #1011 iphoto = current; #1000 iphoto = 0.0; end
+      begin #on iphoto = current; #(off - on) iphoto = 0.0; end
       begin #2011 sel = 1; az = 1; clp = 1; #2000 az = 0; #20 clp = 0; end
       begin #4051 rst = 1; vrd = 0; #100 vrd = 1; #900 rst = 0; end
       begin #5061 rd = 1; #1500 col = 1; #94 read = 1; #1 read = 0; #5 col = 0; #20 sel = 0; rd = 0; end

@@ -6,15 +6,15 @@ module tulca_population_tb;
 
   localparam real TARGET = 0.45;    // V, dark bus after the trim
 
-  logic       rst, sel, vrd, az, clp, rd, col, read;
+  logic       rst, sel, vrd, az, clp, rd, col, read, outside;
   logic       clk, rst_n, start, above, done;
   logic [5:0] code;
   real        iphoto, pix, bus, shift, vdd, fpn_mv, sensitivity, sigma, dark_low, dark_high;
   int         out, columns, seed, draw;
 
   tulca_line timing (.rst, .sel, .vrd, .az, .clp, .rd, .col, .iphoto, .read);
-  tulca_channel channel (.pd(1'b0), .rst, .sel, .vrd, .az, .clp, .rd, .col, .trim(code), .iphoto,
-                         .source_shift(shift), .pix, .bus);
+  tulca_channel channel (.pd(1'b0), .rst, .sel, .vrd, .az, .clp, .rd, .col, .trim(code), .ibias(2.0e-6),
+                         .iphoto, .source_shift(shift), .pix, .bus, .outside);
   tulca_trim_sar search (.clk, .rst_n, .start, .above, .code, .done);
 
   // TESTER
@@ -28,7 +28,11 @@ module tulca_population_tb;
   task automatic dark_line(output real level);
     fork
       timing.line(0.0);
-      begin @(posedge read); level = bus; end
+      begin
+        @(posedge read);
+        level = bus;
+        if (outside) $fatal(1, "tulca_population_tb: a dark line left the model's tables");
+      end
     join
   endtask
 

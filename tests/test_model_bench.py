@@ -1,6 +1,7 @@
 import contextlib
 import importlib.util
 import io
+import math
 import os
 import tempfile
 import unittest
@@ -166,6 +167,201 @@ class Lines(Failing):
         records, samples, gate_az = self.records()
         records[("vs_first", 1)] = records[("vs_first", 0)]
         self.assertFails(model_bench.line_parameters, records, samples, gate_az)
+
+
+class Curves(Failing):
+
+    def test_interpolates_and_extends_its_end_pieces(self):
+        xs, ys = [0.0, 1.0, 3.0], [0.0, 2.0, 3.0]
+        self.assertAlmostEqual(model_bench.curve(xs, ys, 0.5), 1.0, places=12)
+        self.assertAlmostEqual(model_bench.curve(xs, ys, 2.0), 2.5, places=12)
+        self.assertAlmostEqual(model_bench.curve(xs, ys, 5.0), 4.0, places=12)
+        self.assertAlmostEqual(model_bench.curve(xs, ys, -1.0), -2.0, places=12)
+
+    def test_unequal_or_short_columns_fail(self):
+        self.assertFails(model_bench.curve, [0.0, 1.0], [0.0], 0.5)
+        self.assertFails(model_bench.curve, [0.0], [0.0], 0.5)
+
+    def test_slope_through_the_origin(self):
+        self.assertAlmostEqual(model_bench.through_origin([(1.0, -2.0), (2.0, -4.0), (-3.0, 6.0)]), -2.0, places=12)
+        self.assertFails(model_bench.through_origin, [])
+        self.assertFails(model_bench.through_origin, [(0.0, 1.0)])
+
+
+def runs_index():
+    runs = model_bench.fit_lines()
+    order = list(runs)
+    return {key: order.index(key) for key in order}
+
+
+class Resets(Failing):
+
+    def records(self, frame, pixel):
+        # A linear 200 fF node: 2 ns of light after the edge is I * 10 uV per nA
+        index = runs_index()
+        records = {("pix_frame", index[("dark", model_bench.BIAS)]): 1.266,
+                   ("pix_pixel", index[("dark", model_bench.BIAS)]): 1.265}
+        for current in model_bench.RESET_CURRENTS:
+            run = index[("steady", current)]
+            back = current * model_bench.SETTLED / 200e-15
+            records[("pix_frame", run)] = 1.266 - frame(current) - back
+            records[("pix_pixel", run)] = 1.265 - pixel(current) - back
+        return records, index
+
+    def test_known_drops(self):
+        def frame(current):
+            return 0.029 * math.log1p(current / 8e-9)
+
+        def pixel(current):
+            return 0.9 * frame(current)
+
+        records, index = self.records(frame, pixel)
+        with contextlib.redirect_stderr(io.StringIO()):
+            found = model_bench.reset_parameters(records, index, [0.0, 1e-12], [0.0, 5.0])
+        self.assertEqual(found["reset_current"], [0.0, *model_bench.RESET_CURRENTS])
+        for current, one, two in zip(found["reset_current"], found["frame_drop"], found["pixel_drop"]):
+            self.assertAlmostEqual(one, frame(current), places=9)
+            self.assertAlmostEqual(two, pixel(current), places=9)
+
+    def test_a_level_that_rises_with_light_fails(self):
+        records, index = self.records(lambda current: -0.01 * current / 1e-9, lambda current: 0.0)
+        self.assertFails(model_bench.reset_parameters, records, index, [0.0, 1e-12], [0.0, 5.0])
+
+
+class Lags(Failing):
+
+    def test_known_lags(self):
+        # VS = 0.8 PIX on its DC curve, 28 ns behind it, and G 96 ns behind the share of VS on CH
+        index = runs_index()
+        division, front, loop = 0.97, 28e-9, 96e-9
+        interval = model_bench.PROBES["first"] - model_bench.PROBES["before"]
+        dark = index[("dark", model_bench.BIAS)]
+        records = {("gate_first", dark): 1.0677}
+        for current in model_bench.LAG_CURRENTS:
+            run = index[("steady", current)]
+            rate = -0.8 * current / 200e-15
+            pix = 1.0 - current * 1e-6 / 200e-15
+            records[("pix_first", run)] = pix
+            records[("vs_first", run)] = 0.8 * pix - rate * front
+            records[("vs_before", run)] = records[("vs_first", run)] - rate * interval
+            records[("gate_first", run)] = 1.0677 + division * rate * loop
+        with contextlib.redirect_stderr(io.StringIO()):
+            found = model_bench.lag_parameters(records, index, [0.0, 2.0], [0.0, 1.6], division)
+        self.assertAlmostEqual(found["front_tau"][0], front, delta=1e-12)
+        self.assertAlmostEqual(found["loop_tau"][0], loop, delta=1e-12)
+
+    def test_a_gate_that_leads_fails(self):
+        index = runs_index()
+        dark = index[("dark", model_bench.BIAS)]
+        records = {("gate_first", dark): 1.0677}
+        for current in model_bench.LAG_CURRENTS:
+            run = index[("steady", current)]
+            records.update({("pix_first", run): 0.9, ("vs_first", run): 0.72 + 0.001, ("vs_before", run): 0.73,
+                            ("gate_first", run): 1.0677 + 0.005})
+        self.assertFails(model_bench.lag_parameters, records, index, [0.0, 2.0], [0.0, 1.6], 0.97)
+
+
+class Steps(Failing):
+
+    def test_steps_by_code(self):
+        index = runs_index()
+        gate_az = [0.9 + 0.004 * code for code in range(64)]
+        records = {}
+        for code in model_bench.STEP_CODES:
+            run = index["dim"] if code == 32 else index[("code", code)]
+            hold, read = 0.009 - 3e-5 * code, -0.0084 - 1e-6 * code
+            records.update({("vs_first", run): 1.04, ("vs_stepped", run): 1.05, ("vs_read", run): 1.051,
+                            ("gate_stepped", run): gate_az[code] + hold + 0.97 * 0.01})
+            records[("gate_read", run)] = records[("gate_stepped", run)] + read + 0.97 * 0.001
+        with contextlib.redirect_stderr(io.StringIO()):
+            found = model_bench.step_parameters(records, index, gate_az, 0.97)
+        self.assertEqual(found["step_code"], list(model_bench.STEP_CODES))
+        for code, hold, read in zip(found["step_code"], found["hold_step"], found["read_step"]):
+            self.assertAlmostEqual(hold, 0.009 - 3e-5 * code, places=9)
+            self.assertAlmostEqual(read, -0.0084 - 1e-6 * code, places=9)
+
+
+class Bias(Failing):
+
+    def records(self, dark, lit):
+        index = runs_index()
+        records = {}
+        for sign in (-1, 0, 1):
+            bias = model_bench.BIAS + sign * model_bench.BIAS_SPAN
+            records[("bus", index[("dark", bias)])] = dark(sign)
+            records[("bus", index[("lit", bias)])] = lit(sign)
+        return records, index
+
+    def test_known_coefficients(self):
+        # dark bus -11 mV per uA with 2 mV per uA squared, gain +1 % per uA
+        def dark(sign):
+            offset = sign * 0.4
+            return 0.461 - 0.011 * offset + 0.002 * offset ** 2
+
+        def lit(sign):
+            return dark(sign) + 0.2 * (1 + 0.01 * sign * 0.4)
+
+        records, index = self.records(dark, lit)
+        with contextlib.redirect_stderr(io.StringIO()):
+            found = model_bench.bias_parameters(records, index)
+        self.assertAlmostEqual(found["dark_bias"][0], -0.011e6, delta=1e-3)
+        self.assertAlmostEqual(found["dark_bias"][1], 0.002e12, delta=1e3)
+        self.assertAlmostEqual(found["gain_bias"][0], 0.01e6, delta=1e-6)
+        self.assertAlmostEqual(found["gain_bias"][1], 0.0, delta=1e-3)
+        self.assertEqual(found["bias_nominal"], [model_bench.BIAS])
+
+    def test_a_lit_line_that_does_not_rise_fails(self):
+        records, index = self.records(lambda sign: 0.461, lambda sign: 0.47)
+        self.assertFails(model_bench.bias_parameters, records, index)
+
+
+class Clamp(Failing):
+
+    def traces(self, integral, width, tau):
+        level = 0.9757
+        traces = []
+        for rate in (0.08e6, 0.16e6):
+            free = [1.02 - rate * (time - 5.1e-6) for time in model_bench.CLAMP_SAMPLES]
+            traces.append((free, model_bench.clamp_trace(model_bench.CLAMP_SAMPLES, free, level, integral, width, tau)))
+        return traces, level
+
+    def test_trace_holds_the_level_once_it_acts(self):
+        traces, level = self.traces(26e-9, 0.08, 40e-9)
+        free, measured = traces[1]
+        self.assertEqual(measured[0], free[0])
+        self.assertAlmostEqual(measured[-1], level, delta=1e-3)
+        self.assertLess(min(free), level - 0.1)
+
+    def test_fit_finds_the_clamp_that_made_the_traces(self):
+        traces, level = self.traces(26e-9, 0.04, 40e-9)
+        integral, width, tau, rms = model_bench.clamp_fit(traces, level)
+        self.assertLess(rms, 0.5e-3)
+        self.assertAlmostEqual(integral, 26e-9, delta=3e-9)
+        self.assertAlmostEqual(tau, 40e-9, delta=8e-9)
+
+
+class LineList(Failing):
+
+    def test_check_lines_cover_steady_light_and_both_resets(self):
+        lines = model_bench.check_lines()
+        labels = [label for label, *_ in lines]
+        self.assertEqual(len(labels), len(set(labels)))
+        steady = [line for line in lines if line[4:] == model_bench.WHOLE_LINE]
+        self.assertGreaterEqual(len(steady), 3)
+        self.assertIn((model_bench.WHOLE_LINE[0], 4011e-9), [line[4:] for line in lines])
+        self.assertIn((model_bench.WHOLE_LINE[0], model_bench.FRAME_FALL), [line[4:] for line in lines])
+        self.assertEqual({line[1] for line in lines}, {0, 32, 63})
+
+    def test_rows_for_the_testbench(self):
+        text = model_bench.line_list([("x", 63, 1.6e-6, 20e-9, 2e-9, 4011e-9)])
+        self.assertEqual(text.split(), ["63", "1.600000e-06", "2.000000e-08", "2.000", "4011.000"])
+
+    def test_model_lines_read_in_order(self):
+        path = self.write("line swing bus outside\n0 0.008 0.461 0\n1 0.1 0.53 1\n")
+        table = model_bench.read_lines(path, 2)
+        self.assertEqual(table["outside"], [0.0, 1.0])
+        self.assertFails(model_bench.read_lines, path, 3)
+        self.assertFails(model_bench.read_lines, self.write("line swing bus outside\n1 0.008 0.461 0\n0 0.1 0.53 0\n"), 2)
 
 
 if __name__ == "__main__":
