@@ -21,6 +21,7 @@ BIAS_SPAN = 0.4e-6          # A, the bias runs lie this far either side
 STEP_CODES = (0, 16, 32, 48, 63)
 RESET_CURRENTS = (1e-9, 2.5e-9, 5e-9, 10e-9, 20e-9, 40e-9, 80e-9, 160e-9)
 LAG_CURRENTS = (5e-9, 10e-9, 20e-9)   # steady lines whose auto-zero ramps give both lags
+READ_LAG_CURRENTS = (0.0, 1e-9, 2.5e-9, 5e-9)   # dark and steady lines whose reads give the read lag
 BIAS_LIGHT = 60e-9
 INTEGRATION = (1011e-9, 2011e-9)      # light of the ramp's lines, at the middle of its 2 ns edges
 WHOLE_LINE = (2e-9, 6790e-9)
@@ -31,6 +32,8 @@ READ_RISE = 5061e-9                   # s, middle of the rising edge of RD
 CLAMP_SAMPLES = [5.07e-6 + 20e-9 * step for step in range(80)] + [6.655e-6]
 CLAMP_FREE = 10                       # first clamp sample where VS has settled after the pixel reset
 GAIN_SWING = 0.3            # V, the gain is fitted up to this swing
+# Every deck of this bench places the channel by this line, so a change of its ports is made here alone.
+CHANNEL = "xchannel VDD 0 IBIAS PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus PIX tulca_channel"
 G = "xchannel.xcore.g"
 VS = "xchannel.xcore.vs"
 COUT = "xchannel.xcore.cout"
@@ -155,11 +158,12 @@ def fit_lines():
     return runs
 
 
-def check_lines():
-    """Lines on which the model is held against the transistors."""
+def check_lines(top):
+    """Lines on which the model is held against the transistors, and the indices of those with the
+    light on past `top`, where the anti-eclipse clamp takes the second sample."""
     lines = [line(f"ramp {nano(current)}", current) for current in CURRENTS]
-    lines += [line(f"{nano(current)} through the whole line", current, light=WHOLE_LINE)
-              for current in (10e-9, 20e-9, 30e-9, 40e-9)]
+    lines += [line(f"{nano(top * share)} through the whole line", top * share, light=WHOLE_LINE)
+              for share in (1 / 3, 2 / 3, 1)]
     lines.append(line("20 nA until AZ falls", 20e-9, light=(WHOLE_LINE[0], 4011e-9)))
     lines.append(line("20 nA through the frame reset only", 20e-9, light=(WHOLE_LINE[0], FRAME_FALL)))
     for code in (0, 63):
@@ -168,7 +172,40 @@ def check_lines():
     for bias in (BIAS - BIAS_SPAN, BIAS + BIAS_SPAN):
         lines.append(line(f"dark at {bias * 1e6:g} uA", 0.0, bias=bias))
         lines.append(line(f"ramp 30 nA at {bias * 1e6:g} uA", 30e-9, bias=bias))
-    return lines
+    clamped = set(range(len(lines), len(lines) + 3))
+    lines += [line(f"{nano(top * share)} through the whole line, clamped", top * share, light=WHOLE_LINE)
+              for share in (1.5, 2.25, 3)]
+    return lines, clamped
+
+
+# TOP OF THE STEADY-LIGHT RANGE
+# Under light through the whole line the pixel also falls between the pixel reset and the read,
+# and once its column is below the anti-eclipse clamp's level the clamp takes the second sample,
+# so the line is no longer a correlated double sample of the pixel. The top of the range is the
+# light at which the free VS at the read just reaches the clamp's level (read_vs[0]), found by
+# bisection on the model's tables and rounded down to 0.1 nA.
+def steady_top(parameters):
+    charge, volts = parameters["swing_charge"], parameters["swing_volts"]
+    currents, drops = parameters["reset_current"], parameters["pixel_drop"]
+    level = parameters["read_vs"][0]
+    lasting = PROBES["read"] - PIXEL_FALL
+
+    def free(current):
+        pixel = parameters["reset_level_selected"][0] - curve(currents, drops, current) - curve(charge, volts, current * lasting)
+        return curve(parameters["front_pix"], parameters["front_vs"], pixel) + parameters["read_offset"][0]
+
+    low, high = 0.0, currents[-1]
+    if free(high) >= level:
+        fail(f"{nano(high)} through the whole line leaves the column above the clamp's level")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if free(middle) >= level:
+            low = middle
+        else:
+            high = middle
+    if low < 3e-9:
+        fail(f"the clamp takes the second sample from {nano(low)} of steady light")
+    return math.floor(low * 1e10) / 1e10
 
 
 def line_list(lines):
@@ -200,7 +237,7 @@ rpd pd_drive PD 1k
 {bits}
 
 * CHANNEL AND BUS
-xchannel VDD 0 IBIAS PD rst sel vrd az clp rd col T0 T1 T2 T3 T4 T5 bus PIX tulca_channel
+{CHANNEL}
 * shared readout bus (wire estimate)
 cbus bus 0 {BUS_FARADS}
 
@@ -500,6 +537,34 @@ def lag_parameters(records, runs, front_pix, front_vs, division):
     return {"front_tau": [front_tau], "loop_tau": [loop_tau]}
 
 
+# Once AZ falls G floats and CH no longer loads VS, so VS follows the pixel with a lag of its own.
+# It is fitted, with the offset of VS from its DC curve while RD is high, to VS at the read of
+# the dark line and of steady lines below the clamp's reach, against the rate at which VS falls
+# there on the model's own curves.
+def read_lag_parameters(records, runs, parameters):
+    charge, volts = parameters["swing_charge"], parameters["swing_volts"]
+    front_pix, front_vs = parameters["front_pix"], parameters["front_vs"]
+    lasting = PROBES["read"] - PIXEL_FALL
+    points = []
+    for current in READ_LAG_CURRENTS:
+        run = runs[("steady", current)] if current else runs[("dark", BIAS)]
+        pixel = records[("pix_read", run)]
+        falling = current * (curve(charge, volts, current * lasting + 1e-15) - curve(charge, volts, current * lasting)) / 1e-15
+        rate = falling * (curve(front_pix, front_vs, pixel + 1e-3) - curve(front_pix, front_vs, pixel)) / 1e-3
+        points.append((rate, records[("vs_read", run)] - curve(front_pix, front_vs, pixel)))
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread <= 0:
+        fail("the read lag has no falling line to be fitted to")
+    tau = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    offset = mean_y - tau * mean_x
+    if tau <= 0:
+        fail(f"a read lag of {tau * 1e9:.2f} ns")
+    note(f"read lag {tau * 1e9:.2f} ns, VS {1e3 * offset:+.3f} mV off its DC curve with RD high")
+    return {"read_tau": [tau], "read_offset": [offset]}
+
+
 # The dark bus and the lit line's rise over it at three bias currents give the quadratics of
 # the dark level and of the relative gain about the nominal IBIAS.
 def bias_parameters(records, runs):
@@ -678,6 +743,7 @@ def main():
     parameters.update(step_parameters(records, index, parameters["gate_az"], division))
     parameters.update(reset_parameters(records, index, parameters["swing_charge"], parameters["swing_volts"]))
     parameters.update(lag_parameters(records, index, parameters["front_pix"], parameters["front_vs"], division))
+    parameters.update(read_lag_parameters(records, index, parameters))
     parameters.update(bias_parameters(records, index))
     parameters.update(clamp_parameters(records, index, parameters["front_pix"], parameters["front_vs"],
                                        parameters["read_vs"][0]))
@@ -701,7 +767,9 @@ def main():
     (run / "model.par").write_text("\n".join(text) + "\n")
 
     # TRANSISTOR LINES
-    checks = check_lines()
+    top = steady_top(parameters)
+    note(f"steady light up to {nano(top)}, where the column reaches the clamp's level at the read")
+    checks, clamped = check_lines(top)
     folder = simulate(run, "ramp", lines_deck(common("transistor lines, one a line", ""), vdd, checks,
                                               check_measures, "bus PIX"))
     records = read_records(folder / "records.dat",
@@ -731,6 +799,7 @@ def main():
     # AGREEMENT
     for number, (check, (_, ours), (_, theirs), swing) in enumerate(zip(checks, model, transistors, swings)):
         flag = "  OUTSIDE THE MODEL'S TABLES" if table["outside"][number] else ""
+        flag += "  clamp acting" if number in clamped else ""
         note(f"{number:2d} {check[0]:36s} swing {1e3 * swing:7.2f} mV (model {1e3 * table['swing'][number]:7.2f})"
              f"  bus {theirs:.5f} V, model {ours:.5f} V, {1e3 * (ours - theirs):+.3f} mV{flag}")
     outside = [checks[number][0] for number, flag in enumerate(table["outside"]) if flag]
@@ -738,11 +807,19 @@ def main():
         fail(f"{len(outside)} lines left the model's tables, the first {outside[0]!r} (see {build / 'lines.log'})")
     number, worst = largest_difference(model, transistors)
     note(f"largest difference on line {number}, {checks[number][0]}")
+    free = [number for number in range(len(checks)) if number not in clamped]
+    free_number, free_worst = largest_difference([model[index] for index in free],
+                                                 [transistors[index] for index in free])
+    free_number = free[free_number]
+    note(f"largest difference without the clamp, {1e3 * abs(free_worst):.3f} mV on line {free_number}, "
+         f"{checks[free_number][0]}")
     ramp = len(CURRENTS)
     gain = slope(list(zip(table["swing"][:ramp], table["bus"][:ramp])), GAIN_SWING)
     note(f"transistor gain {slope(list(zip(swings[:ramp], [bus for _, bus in transistors[:ramp]])), GAIN_SWING):.5f}")
     print(f"error_mv = {1e3 * abs(worst):.4f}")
     print(f"error_line = {number}")
+    print(f"steady_top_na = {top * 1e9:.1f}")
+    print(f"free_error_mv = {1e3 * abs(free_worst):.4f}")
     print(f"gain = {gain:.5f}")
     print(f"alpha_gate = {abs(parameters['alpha'][0]):.5f}")
     print(f"division = {parameters['division'][0]:.5f}")

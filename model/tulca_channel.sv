@@ -51,7 +51,9 @@ module tulca_channel (
   real front_vs [0:POINTS-1];
   real read_pix [0:POINTS-1];       // same with RD high, where the anti-eclipse clamp holds the column
   real read_vs [0:POINTS-1];
-  real front_tau;                   // s, VS behind PIX as a first-order lag
+  real front_tau;                   // s, VS behind PIX as a first-order lag during auto-zero
+  real read_tau;                    // s, same once G floats
+  real read_offset;                 // V, VS off its DC curve while RD is high
   real clamp_integral;              // V s, VS below the clamp level, summed until the clamp acts
   real clamp_width;                 // V, the most of that distance that counts, as the pair saturates
   real clamp_tau;                   // s, the clamp then pulls VS to its level, critically damped
@@ -201,7 +203,7 @@ module tulca_channel (
   // One value a line: name, index, value. Lines that start with # are comments. A line that
   // does not parse, an unknown name, or a table with a gap, a repeat or a length that does not
   // match its partner stops the simulation.
-  localparam int NAMES = 33;
+  localparam int NAMES = 35;
 
   function automatic int name_id(input string name);
     string names [NAMES] = '{"reset_level", "reset_level_selected", "select_pix", "select_kick",
@@ -210,7 +212,7 @@ module tulca_channel (
                              "follow_gate", "follow_bus", "bus_tau", "reset_current", "frame_drop",
                              "pixel_drop", "loop_tau", "step_code", "bias_nominal", "bias_span",
                              "dark_bias", "gain_bias", "read_pix", "read_vs", "front_tau", "clamp_integral",
-                             "clamp_width", "clamp_tau"};
+                             "clamp_width", "clamp_tau", "read_tau", "read_offset"};
     for (int id = 0; id < NAMES; id++)
       if (names[id] == name) return id;
     return -1;
@@ -280,6 +282,8 @@ module tulca_channel (
         30: clamp_integral = value;
         31: clamp_width = value;
         32: clamp_tau = value;
+        33: read_tau = value;
+        34: read_offset = value;
       endcase
     end
     $fclose(fd);
@@ -312,7 +316,8 @@ module tulca_channel (
     if (clamp_integral <= 0.0 || clamp_width <= 0.0 || clamp_tau <= 0.0)
       $fatal(1, "tulca_channel: clamp integral %g, width %g and time constant %g", clamp_integral, clamp_width,
              clamp_tau);
-    if (front_tau <= 0.0) $fatal(1, "tulca_channel: front time constant %g", front_tau);
+    if (front_tau <= 0.0 || read_tau <= 0.0)
+      $fatal(1, "tulca_channel: front time constants %g and %g", front_tau, read_tau);
     if (loop_tau <= 0.0) $fatal(1, "tulca_channel: loop time constant %g", loop_tau);
     if (bias_span <= 0.0) $fatal(1, "tulca_channel: bias span %g", bias_span);
     swing_count = length[4];
@@ -351,7 +356,7 @@ module tulca_channel (
   endfunction
 
   initial begin
-    real now, last, elapsed, current, mean, level, target, settled, decay, share, distance, span;
+    real now, last, elapsed, current, mean, level, target, settled, delay, decay, share, distance, span;
     bit  was_reset, was_flushed, was_selected, was_reading, was_az;
     #0;
     last = 0.0;
@@ -381,13 +386,15 @@ module tulca_channel (
 
       // FOLLOWER AND BUFFER OVER THE INTERVAL
       // VS follows the DC curve of its state one time constant behind, with the curve's input
-      // taken as a straight ramp across the interval. With RD high the anti-eclipse clamp holds
-      // the column, and with it VS, at its level.
+      // taken as a straight ramp across the interval. The lag is shorter once AZ falls, because
+      // CH then no longer loads VS. With RD high the anti-eclipse clamp holds the column, and
+      // with it VS, at its level.
       vs_last = vs;
       level = pixel_level(was_selected);
-      settled = front(level, 1'b0);
-      decay = $exp(-elapsed / front_tau);
-      share = elapsed > 0.0 ? front_tau * (1.0 - decay) / elapsed : 1.0;
+      settled = front(level, 1'b0) + (was_reading ? read_offset : 0.0);
+      delay = was_az ? front_tau : read_tau;
+      decay = $exp(-elapsed / delay);
+      share = elapsed > 0.0 ? delay * (1.0 - decay) / elapsed : 1.0;
       vs = settled - (settled - vs_target) * share + (vs - vs_target) * decay;
 
       // ANTI-ECLIPSE CLAMP OVER THE INTERVAL
@@ -441,7 +448,7 @@ module tulca_channel (
         clamp_sum = 0.0;
         clamping = 1'b0;
       end
-      vs_target = front(pix, 1'b0);
+      vs_target = front(pix, 1'b0) + (rd ? read_offset : 0.0);
 
       // AUTO-ZERO STAGE NOW
       // During auto-zero G sits where M carries I's current with COUT at the loaded DAC tap, and

@@ -3,10 +3,12 @@ import importlib.util
 import io
 import math
 import os
+import subprocess
 import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMETERS = os.path.join(ROOT, "tests", "cases", "model_tt.par")
 
 spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
 model_bench = importlib.util.module_from_spec(spec)
@@ -340,14 +342,39 @@ class Clamp(Failing):
         self.assertAlmostEqual(tau, 40e-9, delta=8e-9)
 
 
+class SteadyTop(Failing):
+
+    def parameters(self):
+        # 200 fF node from 1.265 V, VS = PIX - 0.25 V, clamp level at VS 0.915 V (PIX 1.165 V).
+        # Dark, the node falls 100 mV in 1.604 us at 12.47 nA; 0.5 mV per nA of drop lowers that.
+        return {"swing_charge": [0.0, 1e-12], "swing_volts": [0.0, 5.0], "reset_current": [0.0, 160e-9],
+                "pixel_drop": [0.0, 0.08], "read_vs": [0.915], "read_offset": [0.0], "reset_level_selected": [1.265],
+                "front_pix": [0.0, 2.0], "front_vs": [-0.25, 1.75]}
+
+    def test_light_that_brings_the_column_to_the_clamp(self):
+        # 0.1 = I (1.604 us / 200 fF + 0.5 mV/nA), so I = 0.1 / (8020 + 500000) A/V
+        expected = 0.1 / (1.604e-6 / 200e-15 + 0.0005e9)
+        top = model_bench.steady_top(self.parameters())
+        self.assertLessEqual(top, expected)
+        self.assertGreater(top, expected - 0.1e-9)
+
+    def test_a_clamp_out_of_reach_fails(self):
+        parameters = self.parameters()
+        parameters["read_vs"] = [-1.0]
+        self.assertFails(model_bench.steady_top, parameters)
+
+
 class LineList(Failing):
 
     def test_check_lines_cover_steady_light_and_both_resets(self):
-        lines = model_bench.check_lines()
+        lines, clamped = model_bench.check_lines(13e-9)
         labels = [label for label, *_ in lines]
         self.assertEqual(len(labels), len(set(labels)))
-        steady = [line for line in lines if line[4:] == model_bench.WHOLE_LINE]
+        steady = [line for number, line in enumerate(lines)
+                  if line[4:] == model_bench.WHOLE_LINE and number not in clamped]
         self.assertGreaterEqual(len(steady), 3)
+        self.assertAlmostEqual(max(line[3] for line in steady), 13e-9, delta=1e-15)
+        self.assertTrue(all(lines[number][3] > 13e-9 for number in clamped))
         self.assertIn((model_bench.WHOLE_LINE[0], 4011e-9), [line[4:] for line in lines])
         self.assertIn((model_bench.WHOLE_LINE[0], model_bench.FRAME_FALL), [line[4:] for line in lines])
         self.assertEqual({line[1] for line in lines}, {0, 32, 63})
@@ -366,3 +393,25 @@ class LineList(Failing):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RangeFlag(unittest.TestCase):
+
+    def test_levels_beyond_the_tables_raise_the_flag_until_the_frame_reset(self):
+        # dark, light far past the pixel's charge curve, IBIAS past its span, then dark again
+        rows = [(32, 2e-6, 0.0), (32, 2e-6, 400e-9), (32, 3e-6, 0.0), (32, 2e-6, 0.0)]
+        with tempfile.TemporaryDirectory() as folder:
+            lines = os.path.join(folder, "lines.txt")
+            out = os.path.join(folder, "lines.dat")
+            with open(lines, "w") as handle:
+                handle.write(model_bench.line_list([("", code, bias, current, 1011e-9, 2011e-9)
+                                                    for code, bias, current in rows]))
+            binary = os.path.join(folder, "lines.vvp")
+            subprocess.run(["iverilog", "-g2012", "-o", binary, *map(str, model_bench.MODEL)], check=True)
+            result = subprocess.run(["vvp", "-n", binary, f"+tulca_parameters={PARAMETERS}", f"+tulca_lines={lines}",
+                                     f"+tulca_out={out}"], capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            with contextlib.redirect_stderr(io.StringIO()):
+                table = model_bench.read_lines(out, len(rows))
+        self.assertEqual(table["outside"], [0.0, 1.0, 1.0, 0.0])
+        self.assertIn("leaves its table", result.stdout)
