@@ -89,10 +89,11 @@ model-parameters:
 # that the population draws comes from the values of a signoff run.
 FPN_VALUES ?= build/signoff/tulca/spec/values.csv
 FPN_RUN ?= the last signoff run
+MODEL_JOBS ?= 4
 model-records:
 	@test -s $(FPN_VALUES) || { echo "make: no signoff values in $(FPN_VALUES)" >&2; exit 1; }
 	$(MAKE) --no-print-directory layout
-	signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 4 --out build/model-records
+	signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j $(MODEL_JOBS) --out build/model-records
 	python3 scripts/model_records.py build/model-records $(FPN_VALUES) $$(git rev-parse --short HEAD) "$(FPN_RUN)" > build/model-records/model_records.md
 	mv build/model-records/model_records.md doc/model_records.md
 

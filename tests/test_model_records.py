@@ -44,6 +44,10 @@ class Linearity(Failing):
     def test_repeated_swing_fails(self):
         self.assertFails(model_records.linear_range, [(0.0, 0.46), (0.01, 0.467), (0.01, 0.468), (0.02, 0.474)])
 
+    def test_flagged_points_are_left_out_and_counted(self):
+        rows = [(0.0, 0.46, 0.0), (0.3, 0.67, 0.0), (0.6, 0.8, 1.0), (0.61, 0.8, 1.0)]
+        self.assertEqual(model_records.within_tables(rows), ([(0.0, 0.46), (0.3, 0.67)], 2))
+
 
 class Population(Failing):
 
