@@ -183,18 +183,24 @@ These figures, and the read-noise row of the performance table, come from `signo
 
 ## Real-number model
 
-model/tulca_channel.sv is a timed real-number SystemVerilog model of one channel for system simulation. It takes the same clocks and trim code as the transistor channel, the photocurrent and a threshold shift of source I as real inputs, and gives PIX and BUS as reals. It reads its parameters at time 0 from a file named by +tulca_parameters, which the model bench (benches/model.py) writes from block simulations at one corner:
+model/tulca_channel.sv is a timed real-number SystemVerilog model of one channel for system simulation. It takes the same clocks and trim code as the transistor channel, IBIAS, the photocurrent and a threshold shift of source I as real inputs, and gives PIX, BUS and a range flag. It reads its parameters at time 0 from a file named by +tulca_parameters, which the model bench (benches/model.py) writes from block simulations at one corner:
 
 | Part of the model | Taken from |
 |---|---|
 | pixel reset levels, charge-to-voltage curve and SEL kick | two lines of the channel at 2.5 and 130 nA, PIX probed |
-| pixel follower and buffer, PIX to VS | DC sweep of PIX in the auto-zero state |
+| fall of each reset level with the light during it | lines lit through the whole line at 1 to 160 nA, PIX probed 2 ns after each reset |
+| pixel follower and buffer, PIX to VS, with and without the anti-eclipse clamp | DC sweeps of PIX in the auto-zero and read states |
+| lags of VS and of the auto-zero loop | offsets of VS and G at the end of auto-zero on lines lit at 5, 10 and 20 nA |
 | COUT and G during auto-zero at each code, and the unloaded DAC taps | operating points at all 64 codes, with and without I flowing into the DAC |
 | alpha | a test current into PBIAS, 0.19 to 0.21 at G over the corners |
-| share of VS reaching G, and G's steps at the end of auto-zero and as RD rises | the two lines, G and VS probed |
+| share of VS reaching G, and G's steps at the end of auto-zero and as RD rises | the two lines, G and VS probed, and dim lines at codes 0, 16, 48 and 63 |
+| dark bus and gain against IBIAS | dark and 60 nA lines at 1.6, 2.0 and 2.4 uA |
+| anti-eclipse clamp, as a delay and a second-order pull-up | VS during the second sample of lines lit at 25 and 50 nA |
 | follower M with its bus sink, G to BUS, and the bus time constant | DC sweep of G forced in the read state, and a 1 uA test current at BUS |
 
-Over the transistor ramp (0 to 100 nA in 5 nA steps, trim code 32) the model stays within 0.19 mV at tt and 0.33 mV at ss_cold of the transistors (model_agreement above). It does not model power-down and wake-up, the late-read droop of G, noise, or the anti-eclipse clamp. The long records on the model (the note "Long records on the channel model", `make model-records`, parameters from commit f5adbc0) give a linear range at 1 mV steps of 393 mV at ss_cold and 499 mV or more at the other corners, and a trim of 1000 columns with the measured FPN held every column within 2.1 mV of 0.45 V at every corner, with codes 23 to 40.
+The model integrates only while RST is low. A level beyond one of its tables sets the range flag until the next frame reset, and the model bench fails on a flagged line. It does not model power-down and wake-up, the late-read droop of G, noise, or any supply other than the corner's, and its clamp does not follow light that stops while the clamp acts.
+
+The model bench holds the model against the transistors over the ramp (0 to 100 nA in 5 nA steps), lines lit through the whole line, a line whose light ends as AZ falls, a line lit through the frame reset only, and lines at codes 0 and 63 and at IBIAS 1.6 and 2.4 uA. On commit b47055e (`signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold`) every line below the clamp's reach is within 0.50 mV at every corner. The brightest line with the clamp acting, three times the light at which the clamp takes the second sample, is 1.49 mV off at tt, 1.57 at ss_cold, 1.63 at ff_hot, 2.19 at sf_cold and 2.70 at ss_hot, so model_agreement is still open at sf_cold and ss_hot (the note "Model error with the anti-eclipse clamp acting").
 
 ## Logic
 
