@@ -96,7 +96,7 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
 `make sarreset` runs the reset test of the trim search in Icarus and prints the count of output bits left unknown. `make sarflow` takes the trim search through the stock OpenROAD flow scripts on sky130hd (flow/tulca_trim_sar/) on a 50 x 50 um die with a 20 ns tester clock, then times the routed result with a 5 % derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners. It prints the routing violations and the worst setup or hold slack, and takes about a minute on two cores.
 
-The real-number model of the channel is model/tulca_channel.sv, with the line sequencer model/tulca_line.sv. The model bench (benches/model.py, `signoff sim signoff/tulca.toml model --corner tt`) takes its parameters from block simulations on the extracted core at the corner it runs. It then runs the model and the transistors over the same lines and prints the largest difference over all of them: the ramp, three lines lit through the whole line up to the light at which the anti-eclipse clamp takes the second sample and three beyond it, a line whose light ends as AZ falls, a line lit through the frame reset only, and lines at codes 0 and 63 and at IBIAS 1.6 and 2.4 uA. A line that leaves the model's tables fails the bench. It takes about 6 minutes at tt on one core. `make model-records` runs the long records on the model at the five corners, linearity at 1 mV steps and the trim of 1000 columns, and writes doc/model_records.md. It runs MODEL_JOBS corners side by side (4 unless set), takes about 15 minutes on four cores and needs the values of a signoff run (FPN_VALUES). `make model-parameters` writes the typical-corner parameter set that the trim-search bench uses, tests/cases/model_tt.par.
+The real-number model of the channel is model/tulca_channel.sv, with the line sequencer model/tulca_line.sv. The model bench (benches/model.py, `signoff sim signoff/tulca.toml model --corner tt`) takes its parameters from block simulations on the extracted core at the corner it runs. It then runs the model and the transistors over the same lines and prints the largest difference over all of them: the ramp, three lines lit through the whole line up to the light at which the anti-eclipse clamp takes the second sample and three beyond it, a line whose light ends as AZ falls, a line lit through the frame reset only, and lines at codes 0 and 63 and at IBIAS 1.6 and 2.4 uA. A line that leaves the model's tables fails the bench. It takes about 6 minutes at tt on one core. `make model-records` runs the long records on the model at the five corners, linearity at 1 mV steps and the trim of 1000 columns, and writes doc/model_records.md. It runs MODEL_JOBS corners side by side (4 unless set) and needs the values of a signoff run (FPN_VALUES). With the model of commit 6388e5a the records take over an hour on one core (the note "Run time of the long records"). `make model-parameters` writes the typical-corner parameter set that the trim-search bench uses, tests/cases/model_tt.par.
 
 `make alpha` measures alpha and the device-by-device FPN budget at tt and ss_cold and writes doc/alpha.md. It runs one dark line for each device of the channel and takes about 10 minutes on two cores.
 
