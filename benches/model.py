@@ -21,6 +21,8 @@ BIAS_SPAN = 0.4e-6          # A, the bias runs lie this far either side
 STEP_CODES = (0, 16, 32, 48, 63)
 RESET_CURRENTS = (1e-9, 2.5e-9, 5e-9, 10e-9, 20e-9, 40e-9, 80e-9, 160e-9)
 LAG_CURRENTS = (5e-9, 10e-9, 20e-9)   # steady lines whose auto-zero ramps give both lags
+LOOP_CURRENTS = (5e-9, 10e-9, 20e-9, 25e-9, 40e-9)   # and those that give the loop lag's growth with swing
+SATURATED = (80e-9, 160e-9)           # steady lines whose columns the clamp holds from early in the read
 READ_LAG_CURRENTS = (0.0, 1e-9, 2.5e-9, 5e-9)   # dark and steady lines whose reads give the read lag
 BIAS_LIGHT = 60e-9
 INTEGRATION = (1011e-9, 2011e-9)      # light of the ramp's lines, at the middle of its 2 ns edges
@@ -182,12 +184,12 @@ def check_lines(top):
 # Under light through the whole line the pixel also falls between the pixel reset and the read,
 # and once its column is below the anti-eclipse clamp's level the clamp takes the second sample,
 # so the line is no longer a correlated double sample of the pixel. The top of the range is the
-# light at which the free VS at the read just reaches the clamp's level (read_vs[0]), found by
+# light at which the free VS at the read just reaches the clamp's level in a line, found by
 # bisection on the model's tables and rounded down to 0.1 nA.
 def steady_top(parameters):
     charge, volts = parameters["swing_charge"], parameters["swing_volts"]
     currents, drops = parameters["reset_current"], parameters["pixel_drop"]
-    level = parameters["read_vs"][0]
+    level = parameters["read_vs"][0] + parameters["clamp_offset"][0]
     lasting = PROBES["read"] - PIXEL_FALL
 
     def free(current):
@@ -518,23 +520,37 @@ def reset_parameters(records, runs, charge, volts):
     return {"reset_current": [0.0, *RESET_CURRENTS], "frame_drop": frame, "pixel_drop": pixel}
 
 
-# Both lags are fitted to the offsets of steady ramps at the end of auto-zero, by least squares
-# through the origin: VS behind its DC curve at the pixel's level, and G behind its dark level
-# by the share of VS that CH passes.
+# Both lags are fitted to the offsets of steady ramps at the end of auto-zero: VS behind its DC
+# curve at the pixel's level by least squares through the origin, and G behind its dark level by
+# the share of VS that CH passes. The loop's lag grows with the square of the fall of VS since AZ
+# rose, fitted as a straight line over the brighter lines too.
 def lag_parameters(records, runs, front_pix, front_vs, division):
     dark = runs[("dark", BIAS)]
     front_points, loop_points = [], []
-    for current in LAG_CURRENTS:
+    for current in sorted({*LAG_CURRENTS, *LOOP_CURRENTS}):
         run = runs[("steady", current)]
         rate = (records[("vs_first", run)] - records[("vs_before", run)]) / (PROBES["first"] - PROBES["before"])
-        behind = records[("vs_first", run)] - curve(front_pix, front_vs, records[("pix_first", run)])
-        front_points.append((-rate, behind))
-        loop_points.append((division * rate, records[("gate_first", run)] - records[("gate_first", dark)]))
-    front_tau, loop_tau = through_origin(front_points), through_origin(loop_points)
+        if current in LAG_CURRENTS:
+            behind = records[("vs_first", run)] - curve(front_pix, front_vs, records[("pix_first", run)])
+            front_points.append((-rate, behind))
+        if rate >= 0:
+            fail(f"VS does not fall at the end of auto-zero under {nano(current)}")
+        fall = records[("vs_first", dark)] - records[("vs_first", run)]
+        loop_points.append((fall ** 2, (records[("gate_first", run)] - records[("gate_first", dark)]) / (division * rate)))
+    front_tau = through_origin(front_points)
+    mean_x = sum(x for x, _ in loop_points) / len(loop_points)
+    mean_y = sum(y for _, y in loop_points) / len(loop_points)
+    spread = sum((x - mean_x) ** 2 for x, _ in loop_points)
+    if spread <= 0:
+        fail("the loop lag's lines all fall alike")
+    growth = max(0.0, sum((x - mean_x) * (y - mean_y) for x, y in loop_points) / spread)
+    loop_tau = mean_y - growth * mean_x
     if front_tau <= 0 or loop_tau <= 0:
         fail(f"lags of {front_tau * 1e9:.1f} and {loop_tau * 1e9:.1f} ns")
-    note(f"front lag {front_tau * 1e9:.1f} ns, auto-zero loop lag {loop_tau * 1e9:.1f} ns")
-    return {"front_tau": [front_tau], "loop_tau": [loop_tau]}
+    note(f"front lag {front_tau * 1e9:.1f} ns, auto-zero loop lag {loop_tau * 1e9:.1f} ns and "
+         f"{growth * 1e9:.1f} ns/V^2 more, " + ", ".join(f"{y * 1e9:.1f}" for _, y in loop_points)
+         + " ns on the lines")
+    return {"front_tau": [front_tau], "loop_tau": [loop_tau], "loop_growth": [growth]}
 
 
 # Once AZ falls G floats and CH no longer loads VS, so VS follows the pixel with a lag of its own.
@@ -629,6 +645,10 @@ def clamp_fit(traces, level):
 
 
 def clamp_parameters(records, runs, front_pix, front_vs, level):
+    # The clamp holds the column of a line a little off its DC curve, taken from the lines
+    # whose pixels are flat long before the read.
+    offset = sum(records[("vs_read", runs[("steady", current)])] for current in SATURATED) / len(SATURATED) - level
+    level += offset
     traces = []
     for current in CLAMP_CURRENTS:
         run = runs[("steady", current)]
@@ -639,9 +659,10 @@ def clamp_parameters(records, runs, front_pix, front_vs, level):
     if all(min(free) > level for free, _ in traces):
         fail("no steady line takes its column below the clamp's level")
     integral, width, tau, rms = clamp_fit(traces, level)
-    note(f"clamp after {1e9 * integral:.1f} mV us of VS below its level (at most {1e3 * width:.1f} mV), "
+    note(f"clamp level {1e3 * offset:+.3f} mV off its DC curve in a line, "
+         f"clamp after {1e9 * integral:.1f} mV us of VS below its level (at most {1e3 * width:.1f} mV), "
          f"then {1e9 * tau:.1f} ns, rms {1e3 * rms:.2f} mV over {len(CLAMP_SAMPLES)} samples of {len(traces)} lines")
-    return {"clamp_integral": [integral], "clamp_width": [width], "clamp_tau": [tau]}
+    return {"clamp_integral": [integral], "clamp_width": [width], "clamp_tau": [tau], "clamp_offset": [offset]}
 
 
 def read_lines(path, count):

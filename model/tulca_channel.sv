@@ -62,6 +62,8 @@ module tulca_channel (
   real tap [0:63];                  // VCLAMP with S2 open
   real alpha;                       // G shift per volt of threshold shift of I (at G, not at the bus)
   real loop_tau;                    // s, auto-zero loop as a first-order lag
+  real loop_growth;                 // s/V^2, added to that lag per square of the fall of VS since AZ rose
+  real clamp_offset;                // V, VS that the clamp holds in a line less read_vs[0]
   real step_code [0:ROWS-1];        // codes where the hold and read steps were measured
   real hold_step [0:ROWS-1];        // G step as S1, then S2, open
   real read_step [0:ROWS-1];        // G step as RD turns M into a follower
@@ -82,7 +84,7 @@ module tulca_channel (
   real clamp_sum;                   // VS below the clamp level, summed since RD rose
   real clamp_vs, clamp_speed;       // VS that the clamp holds once it acts, and its slope
   bit  clamping;
-  real vs, vs_last, vs_target, g, lag, gate_held, vs_held, dark_gate;
+  real vs, vs_last, vs_target, g, lag, gate_held, vs_held, dark_gate, vs_start, clamp_level;
 
   // RANGE FLAG
   // Set when a table is read beyond its last point, and cleared as the frame reset starts.
@@ -203,7 +205,7 @@ module tulca_channel (
   // One value a line: name, index, value. Lines that start with # are comments. A line that
   // does not parse, an unknown name, or a table with a gap, a repeat or a length that does not
   // match its partner stops the simulation.
-  localparam int NAMES = 35;
+  localparam int NAMES = 37;
 
   function automatic int name_id(input string name);
     string names [NAMES] = '{"reset_level", "reset_level_selected", "select_pix", "select_kick",
@@ -212,7 +214,8 @@ module tulca_channel (
                              "follow_gate", "follow_bus", "bus_tau", "reset_current", "frame_drop",
                              "pixel_drop", "loop_tau", "step_code", "bias_nominal", "bias_span",
                              "dark_bias", "gain_bias", "read_pix", "read_vs", "front_tau", "clamp_integral",
-                             "clamp_width", "clamp_tau", "read_tau", "read_offset"};
+                             "clamp_width", "clamp_tau", "read_tau", "read_offset", "loop_growth",
+                             "clamp_offset"};
     for (int id = 0; id < NAMES; id++)
       if (names[id] == name) return id;
     return -1;
@@ -284,6 +287,8 @@ module tulca_channel (
         32: clamp_tau = value;
         33: read_tau = value;
         34: read_offset = value;
+        35: loop_growth = value;
+        36: clamp_offset = value;
       endcase
     end
     $fclose(fd);
@@ -318,7 +323,8 @@ module tulca_channel (
              clamp_tau);
     if (front_tau <= 0.0 || read_tau <= 0.0)
       $fatal(1, "tulca_channel: front time constants %g and %g", front_tau, read_tau);
-    if (loop_tau <= 0.0) $fatal(1, "tulca_channel: loop time constant %g", loop_tau);
+    if (loop_tau <= 0.0 || loop_growth < 0.0)
+      $fatal(1, "tulca_channel: loop time constant %g growing by %g", loop_tau, loop_growth);
     if (bias_span <= 0.0) $fatal(1, "tulca_channel: bias span %g", bias_span);
     swing_count = length[4];
     front_count = length[6];
@@ -342,6 +348,8 @@ module tulca_channel (
     gate_held = 0.0;
     vs_held = 0.0;
     dark_gate = gate_az[32] + code_steps(32);
+    vs_start = 0.0;
+    clamp_level = read_vs[0] + clamp_offset;
   end
 
   // TIME STEPS
@@ -398,12 +406,12 @@ module tulca_channel (
       vs = settled - (settled - vs_target) * share + (vs - vs_target) * decay;
 
       // ANTI-ECLIPSE CLAMP OVER THE INTERVAL
-      // With RD high the clamp's amplifier sums how far VS is below the clamp level (read_vs[0]),
+      // With RD high the clamp's amplifier sums how far VS is below the clamp level,
       // at most clamp_width, and takes the column once the sum reaches clamp_integral. From the
       // VS of that moment it pulls VS to its level as a critically damped pair of poles, in
       // steps of at most a nanosecond. The column follows the higher of the pixel and the clamp.
       if (was_reading && !clamping) begin
-        distance = read_vs[0] - vs;
+        distance = clamp_level - vs;
         clamp_sum += (distance < 0.0 ? 0.0 : distance > clamp_width ? clamp_width : distance) * elapsed;
         if (clamp_sum >= clamp_integral) begin
           clamping = 1'b1;
@@ -413,7 +421,7 @@ module tulca_channel (
       end else if (was_reading) begin
         for (real left = elapsed; left > 0.0; left -= STEP) begin
           span = left < STEP ? left : STEP;
-          clamp_speed += ((read_vs[0] - clamp_vs) / clamp_tau ** 2 - 2.0 * clamp_speed / clamp_tau) * span;
+          clamp_speed += ((clamp_level - clamp_vs) / clamp_tau ** 2 - 2.0 * clamp_speed / clamp_tau) * span;
           clamp_vs += clamp_speed * span;
         end
       end
@@ -421,10 +429,11 @@ module tulca_channel (
 
       // AUTO-ZERO LOOP OVER THE INTERVAL
       // The loop lags a moving VS: G leaves its level by the share of VS that CH passes, and
-      // returns with one time constant.
+      // returns with one time constant. The loop slows as VS falls further from where AZ rose.
       if (was_az) begin
-        decay = $exp(-elapsed / loop_tau);
-        share = elapsed > 0.0 ? loop_tau * (1.0 - decay) / elapsed : 1.0;
+        delay = loop_tau + loop_growth * (vs_start - vs) ** 2;
+        decay = $exp(-elapsed / delay);
+        share = elapsed > 0.0 ? delay * (1.0 - decay) / elapsed : 1.0;
         lag = lag * decay + division * (vs - vs_last) * share;
       end
 
@@ -454,7 +463,10 @@ module tulca_channel (
       // During auto-zero G sits where M carries I's current with COUT at the loaded DAC tap, and
       // a threshold shift of I moves it by alpha. Once S1 and S2 open, CH divides the swing of VS
       // onto G, and G steps once more when RD turns M into a follower.
-      if (az && !was_az) lag = 0.0;
+      if (az && !was_az) begin
+        lag = 0.0;
+        vs_start = vs;
+      end
       if (pd) begin
         g = 0.0;
       end else if (az) begin

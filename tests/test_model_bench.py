@@ -238,8 +238,8 @@ class Lags(Failing):
         division, front, loop = 0.97, 28e-9, 96e-9
         interval = model_bench.PROBES["first"] - model_bench.PROBES["before"]
         dark = index[("dark", model_bench.BIAS)]
-        records = {("gate_first", dark): 1.0677}
-        for current in model_bench.LAG_CURRENTS:
+        records = {("gate_first", dark): 1.0677, ("vs_first", dark): 0.8}
+        for current in {*model_bench.LAG_CURRENTS, *model_bench.LOOP_CURRENTS}:
             run = index[("steady", current)]
             rate = -0.8 * current / 200e-15
             pix = 1.0 - current * 1e-6 / 200e-15
@@ -251,12 +251,13 @@ class Lags(Failing):
             found = model_bench.lag_parameters(records, index, [0.0, 2.0], [0.0, 1.6], division)
         self.assertAlmostEqual(found["front_tau"][0], front, delta=1e-12)
         self.assertAlmostEqual(found["loop_tau"][0], loop, delta=1e-12)
+        self.assertAlmostEqual(found["loop_growth"][0], 0.0, delta=1e-12)
 
     def test_a_gate_that_leads_fails(self):
         index = runs_index()
         dark = index[("dark", model_bench.BIAS)]
-        records = {("gate_first", dark): 1.0677}
-        for current in model_bench.LAG_CURRENTS:
+        records = {("gate_first", dark): 1.0677, ("vs_first", dark): 0.8}
+        for current in {*model_bench.LAG_CURRENTS, *model_bench.LOOP_CURRENTS}:
             run = index[("steady", current)]
             records.update({("pix_first", run): 0.9, ("vs_first", run): 0.72 + 0.001, ("vs_before", run): 0.73,
                             ("gate_first", run): 1.0677 + 0.005})
@@ -348,7 +349,8 @@ class SteadyTop(Failing):
         # 200 fF node from 1.265 V, VS = PIX - 0.25 V, clamp level at VS 0.915 V (PIX 1.165 V).
         # Dark, the node falls 100 mV in 1.604 us at 12.47 nA; 0.5 mV per nA of drop lowers that.
         return {"swing_charge": [0.0, 1e-12], "swing_volts": [0.0, 5.0], "reset_current": [0.0, 160e-9],
-                "pixel_drop": [0.0, 0.08], "read_vs": [0.915], "read_offset": [0.0], "reset_level_selected": [1.265],
+                "pixel_drop": [0.0, 0.08], "read_vs": [0.915], "read_offset": [0.0], "clamp_offset": [0.0],
+                "reset_level_selected": [1.265],
                 "front_pix": [0.0, 2.0], "front_vs": [-0.25, 1.75]}
 
     def test_light_that_brings_the_column_to_the_clamp(self):
