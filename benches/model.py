@@ -29,7 +29,8 @@ INTEGRATION = (1011e-9, 2011e-9)      # light of the ramp's lines, at the middle
 WHOLE_LINE = (2e-9, 6790e-9)
 FRAME_FALL, PIXEL_FALL = 1011e-9, 5051e-9   # middle of the falling edges of RST
 SETTLED = 2e-9              # s after a falling RST edge at which the reset level is read
-CLAMP_CURRENTS = (25e-9, 50e-9)       # steady lines whose second samples the clamp takes
+CLAMP_CURRENTS = (15e-9, 25e-9, 40e-9)   # steady lines whose second samples the clamp takes
+READ_WEIGHT = 20                      # weight of the read among the clamp samples
 READ_RISE = 5061e-9                   # s, middle of the rising edge of RD
 CLAMP_SAMPLES = [5.07e-6 + 20e-9 * step for step in range(80)] + [6.655e-6]
 CLAMP_FREE = 10                       # first clamp sample where VS has settled after the pixel reset
@@ -603,7 +604,8 @@ def bias_parameters(records, runs):
 # With RD high the model sums how far VS is below the clamp's level, at most a width, and once
 # the sum reaches an integral it pulls VS to that level as a critically damped pair of poles.
 # The three values are fitted to the VS of the steady lines' second samples by a grid search,
-# refined twice about its best point.
+# refined twice about its best point. The read itself weighs READ_WEIGHT samples, because the
+# bus takes VS there alone.
 def clamp_trace(times, free, level, integral, width, tau, step=1e-9):
     """VS of the model's clamp at the sample times, for VS free of the clamp at those times."""
     total, engaged, held, speed, now, found, sample = 0.0, False, 0.0, 0.0, READ_RISE, [], 0
@@ -630,9 +632,10 @@ def clamp_fit(traces, level):
     def error(values):
         total, count = 0.0, 0
         for free, measured in traces:
-            for ours, theirs in zip(clamp_trace(CLAMP_SAMPLES, free, level, *values), measured):
-                total += (ours - theirs) ** 2
-                count += 1
+            for sample, (ours, theirs) in enumerate(zip(clamp_trace(CLAMP_SAMPLES, free, level, *values), measured)):
+                weight = READ_WEIGHT if sample == len(CLAMP_SAMPLES) - 1 else 1
+                total += weight * (ours - theirs) ** 2
+                count += weight
         return math.sqrt(total / count), values
 
     best = min(error((2e-9 * integral, width, tau)) for integral in range(2, 25) for width in (0.01, 0.02, 0.04, 0.08)
