@@ -21,7 +21,7 @@ module tulca_channel (
 );
 
   // LEFT OUT
-  // The anti-eclipse clamp is a delay and a second-order pull-up fitted to two steady lines, not
+  // The anti-eclipse clamp is a delay and a second-order pull-up fitted to three steady lines, not
   // its amplifier and follower, so light that stops while it acts is not followed. The model has no power-down
   // behaviour other than a zero bus, no wake-up, no noise of any kind, and no droop of G while
   // the second sample is held. Light that changes during a reset is averaged over the reset
