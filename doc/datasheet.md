@@ -190,17 +190,17 @@ model/tulca_channel.sv is a timed real-number SystemVerilog model of one channel
 | pixel reset levels, charge-to-voltage curve and SEL kick | two lines of the channel at 2.5 and 130 nA, PIX probed |
 | fall of each reset level with the light during it | lines lit through the whole line at 1 to 160 nA, PIX probed 2 ns after each reset |
 | pixel follower and buffer, PIX to VS, with and without the anti-eclipse clamp | DC sweeps of PIX in the auto-zero and read states |
-| lags of VS and of the auto-zero loop | offsets of VS and G at the end of auto-zero on lines lit at 5, 10 and 20 nA |
+| lags of VS and of the auto-zero loop, the loop's lag growing with the square of the fall of VS | offsets of VS and G at the end of auto-zero on lines lit at 5, 10 and 20 nA, and for the loop also at 25 and 40 nA |
 | COUT and G during auto-zero at each code, and the unloaded DAC taps | operating points at all 64 codes, with and without I flowing into the DAC |
 | alpha | a test current into PBIAS, 0.19 to 0.21 at G over the corners |
 | share of VS reaching G, and G's steps at the end of auto-zero and as RD rises | the two lines, G and VS probed, and dim lines at codes 0, 16, 48 and 63 |
 | dark bus and gain against IBIAS | dark and 60 nA lines at 1.6, 2.0 and 2.4 uA |
-| anti-eclipse clamp, as a delay and a second-order pull-up | VS during the second sample of lines lit at 25 and 50 nA |
+| anti-eclipse clamp, as a delay and a second-order pull-up, and its level in a line | VS during the second sample of lines lit at 15, 25 and 40 nA, and VS at the read of lines lit at 80 and 160 nA |
 | follower M with its bus sink, G to BUS, and the bus time constant | DC sweep of G forced in the read state, and a 1 uA test current at BUS |
 
 The model integrates only while RST is low. A level beyond one of its tables sets the range flag until the next frame reset, and the model bench fails on a flagged line. It does not model power-down and wake-up, the late-read droop of G, noise, or any supply other than the corner's, and its clamp does not follow light that stops while the clamp acts.
 
-The model bench holds the model against the transistors over the ramp (0 to 100 nA in 5 nA steps), lines lit through the whole line, a line whose light ends as AZ falls, a line lit through the frame reset only, and lines at codes 0 and 63 and at IBIAS 1.6 and 2.4 uA. On commit b47055e (`signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold`) every line below the clamp's reach is within 0.50 mV at every corner. The brightest line with the clamp acting, three times the light at which the clamp takes the second sample, is 1.49 mV off at tt, 1.57 at ss_cold, 1.63 at ff_hot, 2.19 at sf_cold and 2.70 at ss_hot, so model_agreement is still open at sf_cold and ss_hot (the note "Model error with the anti-eclipse clamp acting").
+The model bench holds the model against the transistors over the ramp (0 to 100 nA in 5 nA steps), lines lit through the whole line, a line whose light ends as AZ falls, a line lit through the frame reset only, and lines at codes 0 and 63 and at IBIAS 1.6 and 2.4 uA. Three of the lines lit through the whole line lie beyond the light at which the anti-eclipse clamp takes the second sample, at 1.5, 2.25 and 3 times it. On commit 6f4e684 (`signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 2`) the worst line is the brightest clamped one at every corner, 1.11 mV off at tt, 1.22 at ss_cold, 1.70 at ss_hot, 1.23 at ff_hot and 1.48 at sf_cold, so model_agreement is met. Every line without the clamp acting is within 0.50 mV. The clamp's delay stays the least certain part of the model, because a line whose read falls in its pull-up moves about 0.25 mV for every nanosecond of error (the note "Model error with the anti-eclipse clamp acting").
 
 ## Logic
 
