@@ -113,7 +113,7 @@ In the clean-reference mode VCLAMP is a fraction of VREF rather than of VDD, so 
 | Supply step in auto-zero, at the bus, VREF on VDD (V/V) | 0.340 | 0.339 | 0.338 | 0.343 | 0.342 |
 | Dark level against temperature, clean reference (mV/K) | -0.196 | -0.164 | -0.219 | -0.135 | -0.168 |
 
-The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply, and with VREF's source moving by 1 % of the supply's change, the rejection asked of the reference buffer. About 3 mV/V of the clean mode's coefficient is that 1 %, passed on by the string. The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. A step in the second sample reaches the bus at 0.030 V/V or less in both modes, because S2 has opened by then. The figures come from `make supply` on commit @@SUPPLYCOMMIT, whose tables (Dark level against supply and temperature) give the command and run of each corner. The project rows dark_supply (30 mV/V at most) and supply_step_az (0.03 V/V at most) hold the clean mode at every corner.
+The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply, and with VREF's source moving by 1 % of the supply's change, the rejection asked of the reference buffer. About 3 mV/V of the clean mode's coefficient is that 1 %, passed on by the string. The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. A step in the second sample reaches the bus at 0.030 V/V or less in both modes, because S2 has opened by then. The figures come from `make supply` on commit 92dd429, whose tables (Dark level against supply and temperature) give the command and run of each corner. The project rows dark_supply (30 mV/V at most) and supply_step_az (0.03 V/V at most) hold the clean mode at every corner.
 
 A die trimmed at 1.8 V and 27 C in the clean mode therefore reads about 1.5 mV low at 1.7 V and about 11 mV low at 85 C.
 
