@@ -70,7 +70,7 @@ Project rows, from the same run:
 
 The configuration of the drawn core, signoff/tulca_core.toml, passes DRC (KLayout deck and Magic), LVS and its own rows (the core's gain from column to bus, 0.808 to 0.819 V/V, and the smallest step of the extracted DAC, 3.77 to 4.21 mV) at tt, ss_cold and ff_hot, and its planted layout fault is caught by LVS (CI run of commit 41b788b).
 
-FPN on the extracted core is above the schematic's by 20 to 50 % at every corner (doc/corners.md). Over 100 seeds at tt it is 0.346 mV against 0.286 mV on the schematic, while the device-by-device budget of `make alpha` gives about 0.29 mV on both. Where the rest comes from was not traced.
+One 40-seed sigma carries about 11 % of sampling error, and signoff draws each device's mismatch by its place in the netlist, so the schematic and the extraction are unrelated draws and one seed set of each differs by sampling alone. Pooled over five seed sets of 40 at tt, the FPN is 0.290 mV on the schematic and 0.272 mV on the extracted core, within the 5 % sampling error of 200 samples of each other (`signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed N`, with and without --schematic, for N from 1 to 5, on commit c95efda). Extraction does not raise the FPN, as the first release's documents claimed. The device-by-device budget of `make alpha` gives about 0.29 mV.
 
 The wake-up figure is the time from PD release to the end of the shortest first sample, started at the release, after which the line reads within 1 mV of a line that was never powered down. The eclipse row holds a pixel whose photocurrent flows for the whole line at or above the top of the linear range.
 

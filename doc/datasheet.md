@@ -89,7 +89,7 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 
 The smallest margins are the linear range at ss_cold (84 mV over its floor), settling at ss_hot (21.5 ns), wake-up at ss_cold (0.22 us), the gain window at ss_hot (39 mV/V) and the clamp current at sf_cold (0.14 uA). The CI run holds settling, wake-up and active power only at the corners that their rows name. At the others, and on the schematic, see the note "Every row at each corner, schematic against extracted".
 
-FPN on the extracted core is 20 to 50 % above the schematic's at every corner. Over 100 seeds at tt it is 0.346 mV on the extracted core and 0.286 mV on the schematic (`signoff sim signoff/tulca.toml fpn --corner tt --samples 100`, with and without --schematic, on commit 7c918fb), while the device-by-device budget (the note "Alpha and FPN budget") gives about 0.29 mV on both netlists. The rest has not been traced. Alpha, the share of a threshold shift of source I that reaches the bus, is 0.174 at tt and 0.176 at ss_cold on the schematic (same note), against 0.48 and 0.53 before source I was degenerated.
+One 40-seed sigma carries about 11 % of sampling error, and signoff draws each device's mismatch by its place in the netlist, so the schematic and the extraction are unrelated draws and one seed set of each differs by sampling alone. Pooled over five seed sets of 40 at tt, the FPN is 0.290 mV on the schematic and 0.272 mV on the extracted core, within the 5 % sampling error of 200 samples of each other (`signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed N`, with and without --schematic, for N from 1 to 5, on commit c95efda). Extraction does not raise the FPN, as the first release's documents claimed. The device-by-device budget of `make alpha` gives about 0.29 mV. Alpha, the share of a threshold shift of source I that reaches the bus, is 0.174 at tt and 0.176 at ss_cold on the schematic (same note), against 0.48 and 0.53 before source I was degenerated.
 
 The linear ranges at tt, ss_hot, ff_hot and sf_cold end at the last point of the ramp, so the true range is at least that. At ss_cold the column sink leaves saturation beyond about 380 mV of swing.
 
