@@ -27,7 +27,7 @@ All figures in this sheet come from the `signoff run signoff/tulca.toml` inside 
 |---|---|
 | Supply | 1.7 to 1.9 V |
 | Temperature | -20 to 85 C |
-| IBIAS | 2 uA, within 7 % of its value at the trim |
+| IBIAS | 2 uA, within 6.5 % of its value at the trim |
 | VREF, clean-reference mode | 1.5 V, within 3 % (1.455 to 1.545 V) |
 | VREF, other mode | tied to VDD |
 | Bus load | 2 pF |
@@ -119,7 +119,15 @@ A die trimmed at 1.8 V and 27 C in the clean mode therefore reads about 1.5 mV l
 
 ## Bias current
 
-Every current in the channel is mirrored from IBIAS. From 1.6 to 2.4 uA, at tt, ss_cold and ff_hot with settling also at ss_hot, the CDS gain, settling, active power and the project rows of the cds bench all stay within their limits (the runs of commit 7828c32 recorded in the bias current tolerance note, extracted core with the pixel's schematic). Settling sets the lower end, with 89.5 ns at ss_hot and 1.6 uA. The dark level falls by about 10 mV per uA, so a drift of IBIAS after the trim moves it by 1 mV for each 0.1 uA.
+Every current in the channel is mirrored from IBIAS, and the dark level falls as IBIAS rises, because the bus sink and source I both scale with it. The CDS bench at 1.6, 2.0 and 2.4 uA gives (`signoff sim signoff/tulca.toml cds --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --at ibias=1.6u,2u,2.4u`, extracted core with the pixel's schematic, commit c95efda):
+
+| Quantity | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|
+| Dark bus at code 32, 2.0 uA (mV) | 394.2 | 399.0 | 378.6 | 389.7 | 398.1 |
+| Dark level against IBIAS (mV/uA) | -12.7 | -11.8 | -13.6 | -14.1 | -12.0 |
+| CDS gain at 1.6 / 2.4 uA (V/V) | 0.699 / 0.697 | 0.698 / 0.696 | 0.689 / 0.685 | 0.696 / 0.693 | 0.706 / 0.704 |
+
+The trim takes IBIAS as it is at wafer test. After it, the dark error is at most half a step (2.06 mV with VREF at 1.545 V), so the 4 mV of the dark-trim row leaves 1.94 mV for a later drift of IBIAS, 0.138 uA at ff_hot. The bias bank must therefore hold IBIAS within 6.5 % of its value at the trim, or within 5 % when the tester's comparator is uncertain within 0.5 mV. Every row of the cds bench holds from 1.6 to 2.4 uA at the five corners in that run, and settling at ss_hot takes 94.4 ns with IBIAS 30 % low and 10 ns edges (settling_bias_margin, and the note "Settling with IBIAS 30 % low in the clean-reference mode").
 
 ## Anti-eclipse clamp
 
