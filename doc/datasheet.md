@@ -61,6 +61,8 @@ The limits that the benches hold are:
 
 The largest array that the channel serves is 480 columns in two banks. Each bank reads its 240 columns one after another at 100 ns a read, so the last column of a bank holds its second sample for 24 us, and COUT must not drift over that hold (late_read).
 
+The first line after power-up reads 0.34 to 0.44 mV low against the lines that follow (the CDS bench's first dark line against its eighth at the five corners, in the runs of the section Bias current at 2.0 uA). Probing a copy of the CDS deck at tt (extracted core of commit 766ac7c) showed VS about 0.3 mV higher at the end of the first auto-zero than in later lines, and the rest appearing in the column read, where the bus and PBIAS start from their power-up levels rather than from the read of another column. The wake-up figure compares a line after PD release with such a first line. We recommend discarding the first line after power-up or PD release.
+
 COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before COL falls. The sink stays on COUT only while RD is high, so during the first sample only the current of source I flows into the DAC (0.78 uA at tt and 0.64 to 0.97 uA over the corners, the project row clamp_current).
 
 ## Performance
