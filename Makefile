@@ -94,7 +94,7 @@ model-records:
 	@test -s $(FPN_VALUES) || { echo "make: no signoff values in $(FPN_VALUES)" >&2; exit 1; }
 	$(MAKE) --no-print-directory layout
 	signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j $(MODEL_JOBS) --out build/model-records
-	python3 scripts/model_records.py build/model-records $(FPN_VALUES) $$(git rev-parse --short HEAD) "$(FPN_RUN)" > build/model-records/model_records.md
+	python3 scripts/model_records.py --jobs $(MODEL_JOBS) build/model-records $(FPN_VALUES) $$(git rev-parse --short HEAD) "$(FPN_RUN)" > build/model-records/model_records.md
 	mv build/model-records/model_records.md doc/model_records.md
 
 # TRIM-SEARCH BENCH

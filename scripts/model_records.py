@@ -3,6 +3,7 @@ import os
 import re
 import statistics
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -130,9 +131,13 @@ def vdd_of(parameters):
 
 
 def main():
-    if len(sys.argv) != 5:
-        fail("usage: model_records.py MODEL_RUN VALUES_CSV COMMIT VALUES_RUN")
-    run, values, commit, values_run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], sys.argv[4]
+    arguments = sys.argv[1:]
+    jobs = 1
+    if arguments[:1] == ["--jobs"] and len(arguments) > 1 and arguments[1].isdigit() and int(arguments[1]) > 0:
+        jobs, arguments = int(arguments[1]), arguments[2:]
+    if len(arguments) != 4:
+        fail("usage: model_records.py [--jobs N] MODEL_RUN VALUES_CSV COMMIT VALUES_RUN")
+    run, values, commit, values_run = Path(arguments[0]), Path(arguments[1]), arguments[2], arguments[3]
     fpn = fpn_by_corner(values)
     build = run / "records"
     build.mkdir(parents=True, exist_ok=True)
@@ -143,12 +148,15 @@ def main():
         if result.returncode != 0:
             fail(f"iverilog failed on {top}: {result.stderr.strip()[:300]}")
 
-    rows = []
-    for corner in CORNERS:
-        parameters = run / "spec" / "model" / corner / "model.par"
-        if not parameters.is_file():
+    parameters = {corner: run / "spec" / "model" / corner / "model.par" for corner in CORNERS}
+    for corner, path in parameters.items():
+        if not path.is_file():
             fail(f"no model parameters at {corner} in {run}")
-        folder = simulate(build, corner, parameters, fpn[corner])
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        folders = list(pool.map(lambda corner: simulate(build, corner, parameters[corner], fpn[corner]), CORNERS))
+
+    rows = []
+    for corner, folder in zip(CORNERS, folders):
         points, outside = within_tables(columns.read_columns(folder / "linearity.dat", ("swing", "bus", "outside"),
                                                              "model_records"))
         swing, gain, inl = linear_range(points)
