@@ -4,9 +4,9 @@
 
 module tulca_sarbench;
 
-  localparam real VDD = 1.8;                    // V, the corner of the parameter set
+  localparam real VREF = 1.5;                   // V, the bank's reference in the clean-reference mode
   localparam real TARGET = 0.45;                // V, dark bus that the trim aims for
-  localparam real THRESHOLD = TARGET + VDD / 900.0;
+  localparam real THRESHOLD = TARGET + VREF / 750.0;
   localparam real TIE = 0.1e-3;                 // V, readings this close to THRESHOLD go either way
   localparam real MARGIN = 0.3e-3;              // V, on top of half a step for the held bus
   localparam real WIDE_STEP = 4.35e-3;          // V, bus step of the widest DAC

@@ -5,11 +5,12 @@
 module tulca_population_tb;
 
   localparam real TARGET = 0.45;    // V, dark bus after the trim
+  localparam real VREF = 1.5;       // V, the bank's reference in the clean-reference mode
 
   logic       rst, sel, vrd, az, clp, rd, col, read, outside;
   logic       clk, rst_n, start, above, done;
   logic [5:0] code;
-  real        iphoto, pix, bus, shift, vdd, fpn_mv, sensitivity, sigma, dark_low, dark_high;
+  real        iphoto, pix, bus, shift, fpn_mv, sensitivity, sigma, dark_low, dark_high;
   int         out, columns, seed, draw;
 
   tulca_line timing (.rst, .sel, .vrd, .az, .clp, .rd, .col, .iphoto, .read);
@@ -18,9 +19,9 @@ module tulca_population_tb;
   tulca_trim_sar search (.clk, .rst_n, .start, .above, .code, .done);
 
   // TESTER
-  // The comparison is taken at the read, against the target plus half a step (VDD/900).
+  // The comparison is taken at the read, against the target plus half a step (VREF/750).
   always @(posedge read) begin
-    above = bus > TARGET + vdd / 900.0;
+    above = bus > TARGET + VREF / 750.0;
     #1 clk = 1;
     #100 clk = 0;
   end
@@ -40,7 +41,6 @@ module tulca_population_tb;
     string path;
     real error;
     if (!$value$plusargs("tulca_out=%s", path)) $fatal(1, "tulca_population_tb: no +tulca_out");
-    if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "tulca_population_tb: no +vdd");
     if (!$value$plusargs("fpn_mv=%f", fpn_mv)) $fatal(1, "tulca_population_tb: no +fpn_mv");
     if (!$value$plusargs("columns=%d", columns)) $fatal(1, "tulca_population_tb: no +columns");
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "tulca_population_tb: no +seed");

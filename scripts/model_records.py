@@ -108,7 +108,7 @@ def simulate(build, corner, parameters, fpn_mv):
                       f"+tulca_out={folder / 'linearity.dat'}"],
         "population": ["vvp", "-n", str(build / "population.vvp"), f"+tulca_parameters={parameters}",
                        f"+tulca_out={folder / 'population.dat'}", f"+fpn_mv={fpn_mv}",
-                       f"+vdd={vdd_of(parameters)}", f"+columns={COLUMNS}", f"+seed={SEED}"],
+                       f"+columns={COLUMNS}", f"+seed={SEED}"],
     }
     for name, command in runs.items():
         (folder / f"{name}.dat").unlink(missing_ok=True)
@@ -117,17 +117,6 @@ def simulate(build, corner, parameters, fpn_mv):
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             fail(f"the {name} run at {corner} failed (see {folder / (name + '.log')})")
     return folder
-
-
-def vdd_of(parameters):
-    header = Path(parameters).parent / "header.spice"
-    try:
-        match = re.search(r"(?m)^\.param vdd=([0-9.]+)\s*$", header.read_text())
-    except OSError as error:
-        fail(f"cannot read {header}: {error.strerror}")
-    if not match:
-        fail(f"{header} gives no supply")
-    return float(match.group(1))
 
 
 def main():
@@ -192,7 +181,7 @@ One model line a point, at trim code 32, from dark to 600 mV of pixel swing in s
     print(f"""
 ## Trim of {COLUMNS} columns
 
-Each column draws a threshold shift of source I (seed {SEED}) whose sigma makes the untrimmed dark bus spread by the FPN that {values_run} measured at that corner over 40 mismatch seeds. The trim search in rtl/tulca_trim_sar.sv then runs its six dark lines with the tester's comparison against 0.45 V plus VDD/900, and a seventh line reads the dark bus at the held code. The error is that bus less 0.45 V.
+Each column draws a threshold shift of source I (seed {SEED}) whose sigma makes the untrimmed dark bus spread by the FPN that {values_run} measured at that corner over 40 mismatch seeds. The trim search in rtl/tulca_trim_sar.sv then runs its six dark lines with the tester's comparison against 0.45 V plus VREF/750 (the clean-reference mode at 1.5 V), and a seventh line reads the dark bus at the held code. The error is that bus less 0.45 V.
 
 | Corner | FPN drawn (mV) | Codes held | Most common code | Error mean (mV) | Error sigma (mV) | Worst error (mV) | Columns over 4 mV |
 |---|---|---|---|---|---|---|---|""")
