@@ -10,7 +10,7 @@ Regions stack from the bottom, and the signal runs from the top (COLUMN from the
 
 | Region | y (um) | Contents |
 |---|---|---|
-| trimdac | 0 to 440 | string, switch tree, bit inverters, end resistors, PD header, decoupling |
+| trimdac | 0 to 440 | string, switch tree, bit inverters, end resistors, PD header and footer, isolation switch, decoupling |
 | busdrv and bias | 440 to 570 | gate row and steering at the bottom, sink column at x 11 to 29 with the IBIAS diode and the NMOS mirror in two of its slots, degeneration of source I and the gate filter in the left margin, anti-eclipse level at x 47 to 66, y 466 to 504, bias switches and column-load gate line above it at y 540 to 556 |
 | azstage | 570 to 640 | source row (I between the two PMOS diodes), NMOS and PMOS switch rows with M, S1, S2, S3 and the clock inverters, CH in the right half, a band at y 636 to 640 for the inputs of pbuf and the column load |
 | pbuf and colload | 640 to 662 | pbuf at x 16 to 35, column load at x 36 to 66 |
@@ -32,17 +32,17 @@ The 64 units and a dummy at each end form one column at x 4 to 13. Each unit is 
 
 The tree has six columns of NMOS at x 15.5 to 31.5, one per bit, with T and TB on met1 on either side of the column. Each switch takes its input on its right strip and gives its output on the left strip. The two outputs of a pair are joined on met3, and the node leaves on met2 at the height halfway between the pair's inputs, which is where the next column's switch sits. The bit inverters are placed under their columns. The output, VCLAMP, leaves on met2 at y 219.6 to the channel.
 
-The bottom end (five 5.73 x 122.11 um pieces) and the top end (eight 2.85 x 101.01 um pieces) stand beside the tree, with the four 15.75 um decoupling squares between them at the height of VCLAMP. The header sits above the top end.
+The bottom end (five 5.73 x 109.18 um pieces) and the top end (eight 2.85 x 77.64 um pieces) stand beside the tree, with the two 15.75 um decoupling squares between them at the height of VCLAMP. The header sits above the top end, with its source and well on the VREF pin. The footer (20/0.15 in four fingers) sits under the bottom end with a tap column of its own, because no other tap reaches it. The isolation switch (12/0.15) stands at x 44, 45 um above the tree's output, with its PDB inverter above it, and PDB comes up on met3 at x 33.6, left of the tree's output line (the note "DAC power-down switches in the layout").
 
 ## Bus driver and bias reference
 
 The sink column is described under Matching. The steering switches and S4 sit under it and their NOR logic under them, as a row of gate columns with met3 tracks between the NMOS and PMOS rows.
 
-The IBIAS diode's drain leaves to the left on met2 to the bottom head of the 10 kOhm gate filter (0.69 x 20.4 um, x 6). The top head returns to the NBIAS line of the column on met4, over the PD and RD risers of the left margin. The mirror's drain (CUT) crosses the column on met3 at y 552, because NBIAS holds met2 at x 20, and goes on along met2 to the bias switches. The three 0.35 x 100 um pieces of the degeneration of source I stand in the margin at x 1.5 to 3.9, from VDD at y 456 to SOURCE at y 560, which reaches the sources of I on met3 at x 19.5.
+The IBIAS diode's drain leaves to the left on met2 to the bottom head of the 10 kOhm gate filter (0.69 x 20.4 um, x 6). The top head returns to the NBIAS line of the column on met4, over the PD and RD risers of the left margin. The mirror's drain, PBIAS, crosses the column on met3, because NBIAS holds met2 at x 20, and rises on met3 at x 47.5 to the gate row of the bias switches. The three 0.35 x 100 um pieces of the degeneration of source I stand in the margin at x 1.5 to 3.9, from VDD at y 456 to SOURCE at y 560, which reaches the sources of I on met3 at x 19.5.
 
 ## Bias switches and column-load gate line
 
-A gate row at x 48 to 59, y 540 to 556, holds the PD inverter, the NLOAD pull-down, the PBIAS pull-up and the cut switch (1/0.15). The gate-row proc takes a column with one device only and another NMOS width for this. The column-load diode (2/2) and its PMOS (2/5) stand beside it at x 63, and NLOAD joins its channel track at y 544. PBIAS leaves upward on met3 at x 59.5 to the gate line of the PMOS diodes.
+A gate row at x 48 to 59, y 540 to 556, holds the PD inverter, the NLOAD pull-down and the inverter that drives PDX. The PMOS reference branch runs through power-down, so there is no cut switch and no PBIAS pull-up, and the mirror drains straight into the PMOS diodes. PDX comes down on met3 and met4 to the kick-compensation gate (19.8/16), which lies at x 50, 80 um above the base of the bias region, between the anti-eclipse level and this gate row, with its gate contact on met4 to the NBIAS line. The column-load diode (2/2) and its PMOS (2/5) stand beside it at x 63, and NLOAD joins its channel track at y 544. PBIAS leaves upward on met3 at x 59.5 to the gate line of the PMOS diodes.
 
 ## Anti-eclipse level
 
@@ -68,7 +68,7 @@ The pbuf follower has an n-well of its own, tied to VS, 6 um from the well of th
 | VCLAMP | met2 at y 219.6 to the channel, met3 at x 68.5 to y 597, met2 to S2 |
 | PBIAS | met3 at x 59.5 from the bias switches to the diode gate line, met3 at x 1.2 up the left edge to y 636.5, met2 to pbuf (met3 riser at x 20 to its lower gate contact) and to the column load |
 | SOURCE | met2 at y 559.5 and met3 at x 19.5 from the top of the degeneration to I |
-| CUT | met3 across the sink column at y 552, met2 to x 47.5, met3 to the cut switch |
+| PBIAS (mirror drain) | met3 across the sink column, met3 at x 47.5 up to the gate row, then on its top track to x 59.5 |
 | VS | met4 from the bottom plate of CH up to y 639, across to x 27 and up to pbuf |
 | ECLIPSE, NLOAD | channel tracks from the bias block to the column load |
 | COLUMN | met1 riser at x 32 from the pbuf follower's gate to the line along the top |
