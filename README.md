@@ -33,48 +33,58 @@ cells/tulca_core.spice connects the six drawn blocks into the core, and cells/tu
 
 ## Results
 
-All figures below come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 41b788b, on the core as extracted from its layout (capacitance only) with the pixel's schematic, at the five locked corners. FPN is the sigma over 40 fixed mismatch seeds. The read noise is a .noise estimate, because ngspice has no periodic noise analysis. The model row compares the real-number model with the transistors, and the logic rows are Icarus and OpenROAD figures. doc/corners.md sets every transistor row at each corner against the schematic (from the CI run of commit 7c918fb, whose figures equal these apart from the read noise, which now includes the read chain).
+All figures below come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 8f33642, on the core as extracted from its layout (capacitance only) with the pixel's schematic, at the five locked corners, with the DAC string on the 1.5 V reference (the clean-reference mode that the datasheet recommends). FPN is the sigma over 40 fixed mismatch seeds. The read noise is a .noise estimate, because ngspice has no periodic noise analysis. The model row compares the real-number model with the transistors over the 37 lines of the model bench, and the logic rows are Icarus and OpenROAD figures. doc/corners.md sets every transistor row at each corner against the schematic as of the CI run of commit 7c918fb, before the second release's circuit changes, and its FPN lines are one seed set each.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| CDS gain, every corner | 0.5 to 1.0 V/V | 0.700 | 0.689 (ss_hot) | met, extracted |
-| FPN, untrimmed, 40 seeds | 1.5 mV rms max | 0.38 | 0.46 (ss_hot) | met, extracted |
-| FPN stretch goal | 0.5 mV rms max | 0.38 | 0.46 (ss_hot) | met at all five corners, extracted |
+| CDS gain, every corner | 0.5 to 1.0 V/V | 0.698 | 0.687 (ss_hot) | met, extracted |
+| FPN, untrimmed, 40 seeds | 1.5 mV rms max | 0.30 | 0.31 (ss_cold) | met, extracted |
+| FPN stretch goal | 0.5 mV rms max | 0.30 | 0.31 (ss_cold) | met at all five corners, extracted |
 | Linear range, INL within 1 % | 300 mV min | 460 | 384 (ss_cold) | met, extracted |
-| Dark error after the trim search | 4 mV max | 0.66 (code 29) | 1.21 (sf_cold) | met, extracted |
-| Settling to 1 mV on 2 pF | 100 ns max | | 78.5 (ss_hot) | met, extracted |
-| Wake-up to 1 mV | 2 us max | | 1.78 (ss_cold) | met, extracted |
-| Read noise at the pixel node, 85 C | 700 uV rms max | 457 | 469 (ff_hot) | met, extracted estimate |
-| Active power | 150 uW max | 96.6 | | met, extracted |
-| AZ loop phase margin | 45 deg min | 118 | 104 (ss_cold) | met, extracted |
-| Model against transistors over the ramp | 2 mV max | 0.19 | 0.33 (ss_cold) | met, model against extracted |
+| Dark error after the trim search | 4 mV max | 0.38 (code 46) | 1.53 (ss_cold) | met, extracted |
+| Settling to 1 mV on 2 pF | 100 ns max | | 73.1 (ss_hot) | met, extracted |
+| Wake-up to 1 mV | 2 us max | | 0.98 (ss_cold) | met, extracted |
+| Read noise at the pixel node, 85 C | 700 uV rms max | 456 | 466 (ff_hot) | met, extracted estimate |
+| Active power | 150 uW max | 114.4 | | met, extracted |
+| AZ loop phase margin | 45 deg min | 117 | 97 (ss_cold) | met, extracted |
+| Model against transistors, worst line | 2 mV max | 1.13 | 1.47 (ss_hot) | met, model against extracted |
 | Trim-search bench, 23 cases | 0 failures | 0 | | met, Icarus with the model |
 | Unknown outputs after reset | 0 | 0 | | met, Icarus |
 | Routing violations after detailed route | 0 | 0 | | met, OpenROAD flow on sky130hd |
-| Worst setup or hold slack, slow and fast, 5 % derate | 0 ns min | 0.250 | | met, hold at the slow corner (setup 13.4 ns slow, 15.0 ns fast) |
+| Worst setup or hold slack, slow and fast, 5 % derate | 0 ns min | 0.250 | | met |
 
-The four planted faults are caught: the sink steered during auto-zero by clamp_current (-10.3 to -14.7 uA), the front buffer's well on VDD by gain_window (0.591 to 0.607 V/V), the trial bit cleared one step late by the trim-search bench (20 failing cases), and the DAC taps one unit off in the core's layout by LVS. The whole CI run took 6 min 24 s on 8 cores.
+Both configurations end SIGNOFF PASS in that run, with signoff/pending empty. The whole CI run took 42 min 45 s on 8 cores, with the long model records running beside it on three of them.
 
 Project rows, from the same run:
 
 | Row | Limit | tt | Worst |
 |---|---|---|---|
-| CDS gain window | 0.65 to 0.75 V/V | 0.700 | 0.689 (ss_hot) |
+| CDS gain window | 0.65 to 0.75 V/V | 0.698 | 0.687 (ss_hot) |
+| CDS gain window, VREF on VDD | 0.65 to 0.75 V/V | 0.702 | 0.691 (ss_hot) |
 | Clamp current during auto-zero | 0.5 to 2 uA | 0.78 | 0.64 (sf_cold) |
-| Spread of six dark lines after a lit one | 1 mV max | 0.055 | 0.078 (ss_hot) |
-| Worst D - G at the end of auto-zero, codes 0, 32 and 63 | 10 mV max | 0.003 | 0.056 (ss_cold) |
-| Bus step from code 0 to 63 over 63 x VDD/450 | 0.9 min | 1.013 | 1.004 (ff_hot) |
-| COUT drift, second sample held 20 us | -2 to 2 mV | -0.17 | -1.50 (ff_hot) |
-| Eclipse, lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing | 0 mV min | 211 | 60 (ss_cold) |
+| Spread of six dark lines after a lit one | 1 mV max | 0.047 | 0.057 (ff_hot) |
+| Worst D - G at the end of auto-zero, codes 0, 32 and 63 | 10 mV max | 0.000 | 0.003 (sf_cold) |
+| Bus step from code 0 to 63 over 63 x VREF/375 | 0.9 min | 1.001 | 0.989 (ff_hot) |
+| COUT drift, second sample held 24 us | -2 to 2 mV | -0.23 | -1.86 (ff_hot) |
+| Eclipse, lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing | 0 mV min | 210 | 60 (ss_cold) |
 | Anti-eclipse clamp loop phase margin | 45 deg min | 68 | 67 (ff_hot) |
+| Dark level against supply, clean reference | 30 mV/V max | 14.5 | 20.8 (ff_hot) |
+| Supply step during auto-zero at the bus, clean reference | 0.03 V/V max | 0.013 | 0.018 (ff_hot) |
+| Trim code, VREF 1.5 V, 1.455 and 1.545 V, and on VDD | 8 to 55 | 46 | 17 to 54 |
+| Dark error after the trim, VREF at its tolerance ends and on VDD | 4 mV max | 1.16 | 1.98 (ff_hot, 1.455 V) |
+| Settling at ss_hot, IBIAS 1.4 uA and 10 ns edges | 100 ns max | | 94.4 |
+| Wake-up goal at ss_cold | 1 us max | | 0.98 |
+| Line after 100 us of power-down, ff_hot | 1 mV max | | 0.004 |
 
-The configuration of the drawn core, signoff/tulca_core.toml, passes DRC (KLayout deck and Magic), LVS and its own rows (the core's gain from column to bus, 0.808 to 0.819 V/V, and the smallest step of the extracted DAC, 3.77 to 4.21 mV) at tt, ss_cold and ff_hot, and its planted layout fault is caught by LVS (CI run of commit 41b788b).
+The four planted faults are caught in the same run: the sink steered during auto-zero by clamp_current (-11.8 to -15.4 uA), the front buffer's well on VDD by gain_window (0.590 to 0.604 V/V), the trial bit cleared one step late by the trim-search bench (20 failing cases), and the DAC taps one unit off in the core's layout by LVS.
+
+The configuration of the drawn core, signoff/tulca_core.toml, passes DRC (KLayout deck and Magic), LVS and its own rows in the same run, and its planted layout fault is caught by LVS.
 
 One 40-seed sigma carries about 11 % of sampling error, and signoff draws each device's mismatch by its place in the netlist, so the schematic and the extraction are unrelated draws and one seed set of each differs by sampling alone. Pooled over five seed sets of 40 at tt, the FPN is 0.290 mV on the schematic and 0.272 mV on the extracted core, within the 5 % sampling error of 200 samples of each other (`signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed N`, with and without --schematic, for N from 1 to 5, on commit c95efda). Extraction does not raise the FPN, as the first release's documents claimed. The device-by-device budget of `make alpha` gives about 0.29 mV.
 
 The wake-up figure is the time from PD release to the end of the shortest first sample, started at the release, after which the line reads within 1 mV of a line that was never powered down. The eclipse row holds a pixel whose photocurrent flows for the whole line at or above the top of the linear range.
 
-doc/crossings.md holds one run of each block's shortest bench at the crossings of the specification's ranges (`make crossings`), all met. signoff/pending lists every row and part that is still open, with its reason.
+doc/crossings.md holds one run of each block's shortest bench at the crossings of the specification's ranges (`make crossings`), all met, as of commit fc3b16b, before the second release's circuit changes. `make crossings` now also runs fs, 1.7 V, 85 C with passives high, where the eclipse bench once stalled on ngspice's diode sidewall charge (the note "Eclipse bench stalled on the photodiode's sidewall charge"); that crossing has been run on its own (129.5 mV of eclipse margin) and the whole target not yet. signoff/pending lists every row and part that is still open, with its reason.
 
 ## Running
 
@@ -90,7 +100,7 @@ The tests, then the whole sign-off run (this is what .ci/run calls):
 
 `make datasheet` redraws the plots in doc/ from the last sign-off run, or from the run folder given in DATASHEET_RUN. It needs matplotlib, so PLOT_PYTHON may name a Python that has it.
 
-`make supply` runs the supply bench at the five locked corners and writes doc/supply.md, the dark level against supply and temperature and the bus change for a supply step in each sample. doc/bias.md records the main figures over IBIAS from 1.6 to 2.4 uA.
+`make supply` runs the supply bench at the five locked corners in both modes of VREF and writes doc/supply.md, the dark level against supply and temperature and the bus change for a supply step in each sample. doc/bias.md records the main figures over IBIAS from 1.6 to 2.4 uA for the first release's circuit, and the datasheet's section Bias current gives them for this one.
 
 `make corners` simulates every row bench on the schematic and writes doc/corners.md against the extracted figures of the last `make signoff`. `make crossings` runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.md.
 
@@ -104,7 +114,7 @@ The real-number model of the channel is model/tulca_channel.sv, with the line se
 
 ## Tools
 
-- `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS in the CI runs of commits 41b788b and 1afa714, with signoff/pending empty.
+- `signoff`, the sign-off command installed on the machine, is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS in the CI run of commit 8f33642, with signoff/pending empty.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 and Yosys with read_slang, as installed on the machine.
 - The SKY130 PDK under $PDK_ROOT (sky130A) and Magic 8.3, as installed on the machine.
 - OpenROAD, KLayout and the OpenROAD flow scripts under $FLOW_HOME, as installed on the machine, for the trim search's layout.

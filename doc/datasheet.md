@@ -2,7 +2,7 @@
 
 TULCA reads one column of 3T pixels and drives a correlated double sample of it onto a shared 2 pF readout bus. The pixel node is reset twice per line with a flushed soft reset. The column line is buffered by a PMOS follower and coupled through a 1 pF hold capacitor CH onto the gate of transistor M. During the first sample M is diode-connected through S1, carries the current of source I, and has its source clamped to the trim reference VCLAMP. During the second sample M becomes a source follower with a 34 uA sink, so its own threshold cancels and the bus sees VCLAMP plus the pixel swing times the channel gain, less a fixed offset that the trim removes. VCLAMP comes from a 6-bit resistor-string DAC whose string hangs from VREF. We recommend driving VREF from a clean 1.5 V reference (the clean-reference mode), and every row below is held in that mode. Tied to VDD, the channel works as the first release did.
 
-All figures in this sheet come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 41b788b unless a row names another run. That run simulates the core as extracted from its layout (capacitance only) with the pixel's schematic, so every transistor figure below is extracted unless it says schematic. The note "Every row at each corner, schematic against extracted" sets every row at each corner against the schematic.
+All figures in this sheet come from the `signoff run signoff/tulca.toml` inside .ci/run on a fresh clone of commit 8f33642 unless a row names another run. That run simulates the core as extracted from its layout (capacitance only) with the pixel's schematic, so every transistor figure below is extracted unless it says schematic. The note "Every row at each corner, schematic against extracted" sets every row at each corner against the schematic.
 
 ## Pins
 
@@ -69,29 +69,34 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 
 | Quantity | tt | ss_cold | ss_hot | ff_hot | sf_cold | Limit |
 |---|---|---|---|---|---|---|
-| CDS gain (V/V) | 0.700 | 0.698 | 0.689 | 0.698 | 0.706 | 0.5 to 1.0 |
-| FPN, untrimmed, 40 seeds (mV rms) | 0.38 | 0.44 | 0.46 | 0.38 | 0.36 | 1.5 (stretch 0.5) |
+| CDS gain (V/V) | 0.698 | 0.697 | 0.687 | 0.694 | 0.705 | 0.5 to 1.0 |
+| FPN, untrimmed, 40 seeds (mV rms) | 0.30 | 0.31 | 0.31 | 0.29 | 0.29 | 1.5 (stretch 0.5) |
 | Linear range, INL within 1 % (mV) | 460 | 384 | 404 | 529 | 420 | 300 min |
-| Dark error after trim (mV) | 0.66 | 0.70 | 0.33 | 0.20 | 1.21 | 4 |
-| Trim code chosen | 29 | 36 | 40 | 23 | 36 | |
-| Settling to 1 mV on 2 pF (ns) | | 69.2 | 78.5 | | | 100 |
-| Wake-up to 1 mV (us) | | 1.78 | | | | 2 |
-| Read noise at 85 C, estimate (uV rms) | 457 | 448 | 448 | 469 | 447 | 700 |
-| Active power (uW) | 96.6 | | | | | 150 |
-| AZ loop phase margin (deg) | 118 | 104 | 116 | 122 | 117 | 45 min |
-| Model against transistors over the ramp (mV) | 0.19 | 0.33 | 0.22 | 0.20 | 0.15 | 2 |
-| CDS gain window (V/V) | 0.700 | 0.698 | 0.689 | 0.698 | 0.706 | 0.65 to 0.75 (project) |
-| Clamp current during auto-zero (uA) | 0.78 | 0.65 | 0.78 | 0.97 | 0.64 | 0.5 to 2 (project) |
-| Dark spread of six lines after a lit one (mV) | 0.055 | 0.053 | 0.078 | 0.063 | 0.053 | 1 (project) |
-| Worst D - G at the end of auto-zero, codes 0, 32, 63 (mV) | 0.003 | 0.056 | 0.029 | 0.001 | 0.046 | 10 (project) |
-| Bus step, code 0 to 63, over 63 x VDD/450 | 1.013 | 1.025 | 1.023 | 1.004 | 1.012 | 0.9 min (project) |
-| COUT drift, second sample held 20 us (mV) | -0.17 | -0.13 | -1.11 | -1.50 | -0.14 | 2 (project) |
-| Eclipse: lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing (mV) | 211 | 60 | 156 | 368 | 155 | 0 min (project) |
+| Dark error after trim (mV) | 0.38 | 1.53 | 1.20 | 0.59 | 0.21 | 4 |
+| Settling to 1 mV on 2 pF (ns) | | 62.6 | 73.1 | | | 100 |
+| Wake-up to 1 mV (us) | | 0.98 | | | | 2 |
+| Read noise at 85 C, estimate (uV rms) | 456 | 446 | 446 | 466 | 446 | 700 |
+| Active power (uW) | 114.4 | | | | | 150 |
+| AZ loop phase margin (deg) | 117 | 97 | 114 | 119 | 115 | 45 min |
+| Model against transistors, worst of its 37 lines (mV) | 1.13 | 1.07 | 1.47 | 1.10 | 1.36 | 2 |
+| CDS gain window (V/V) | 0.698 | 0.697 | 0.687 | 0.694 | 0.705 | 0.65 to 0.75 (project) |
+| CDS gain window, VREF on VDD (V/V) | 0.702 | 0.700 | 0.691 | 0.700 | 0.708 | 0.65 to 0.75 (project) |
+| Clamp current during auto-zero (uA) | 0.78 | 0.65 | 0.78 | 0.98 | 0.64 | 0.5 to 2 (project) |
+| Dark spread of six lines after a lit one (mV) | 0.047 | 0.042 | 0.056 | 0.057 | 0.042 | 1 (project) |
+| Worst D - G at the end of auto-zero, codes 0, 32, 63 (mV) | 0.000 | 0.002 | 0.002 | 0.001 | 0.003 | 10 (project) |
+| Bus step, code 0 to 63, over 63 x VREF/375 | 1.001 | 1.009 | 0.999 | 0.989 | 1.001 | 0.9 min (project) |
+| COUT drift, second sample held 24 us (mV) | -0.23 | -0.18 | -1.42 | -1.86 | -0.19 | 2 (project) |
+| Eclipse: lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing (mV) | 210 | 60 | 156 | 366 | 155 | 0 min (project) |
 | Anti-eclipse clamp loop phase margin (deg) | 68 | 69 | 71 | 67 | 74 | 45 min (project) |
+| Dark level against supply (mV/V) | 14.5 | 13.1 | 9.0 | 20.8 | 16.0 | 30 (project) |
+| Supply step in auto-zero, at the bus (V/V) | 0.013 | 0.013 | 0.010 | 0.018 | 0.014 | 0.03 (project) |
+| Settling, IBIAS 1.4 uA and 10 ns edges (ns) | | | 94.4 | | | 100 (project) |
+| Wake-up to 1 mV, goal (us) | | 0.98 | | | | 1 (project) |
+| Line after 100 us of power-down (mV) | | | | 0.004 | | 1 (project) |
 
-The smallest margins are the linear range at ss_cold (84 mV over its floor), settling at ss_hot (21.5 ns), wake-up at ss_cold (0.22 us), the gain window at ss_hot (39 mV/V) and the clamp current at sf_cold (0.14 uA). The CI run holds settling, wake-up and active power only at the corners that their rows name. At the others, and on the schematic, see the note "Every row at each corner, schematic against extracted".
+The smallest margins are the wake-up goal at ss_cold (0.02 us), the trim code at ss_hot with VREF 3 % low (code 54 against 55), the late read at ff_hot (0.14 mV), the clamp current at sf_cold (0.14 uA), the gain window at ss_hot (37 mV/V), the model at ss_hot (0.53 mV) and the linear range at ss_cold (84 mV over its floor). The CI run holds settling, wake-up and active power only at the corners that their rows name.
 
-One 40-seed sigma carries about 11 % of sampling error, and signoff draws each device's mismatch by its place in the netlist, so the schematic and the extraction are unrelated draws and one seed set of each differs by sampling alone. Pooled over five seed sets of 40 at tt, the FPN is 0.290 mV on the schematic and 0.272 mV on the extracted core, within the 5 % sampling error of 200 samples of each other (`signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed N`, with and without --schematic, for N from 1 to 5, on commit c95efda). Extraction does not raise the FPN, as the first release's documents claimed. The device-by-device budget of `make alpha` gives about 0.29 mV. Alpha, the share of a threshold shift of source I that reaches the bus, is 0.174 at tt and 0.176 at ss_cold on the schematic (same note), against 0.48 and 0.53 before source I was degenerated.
+One 40-seed sigma carries about 11 % of sampling error, and signoff draws each device's mismatch by its place in the netlist, so the schematic and the extraction are unrelated draws and one seed set of each differs by sampling alone. Pooled over five seed sets of 40 at tt, the FPN is 0.290 mV on the schematic and 0.272 mV on the extracted core, within the 5 % sampling error of 200 samples of each other (`signoff sim signoff/tulca.toml fpn --corner tt --samples 40 --seed N`, with and without --schematic, for N from 1 to 5, on commit c95efda). Extraction does not raise the FPN, as the first release's documents claimed. The device-by-device budget of `make alpha` gives about 0.29 mV. Alpha, the share of a threshold shift of source I that reaches the bus, is 0.174 at tt and 0.176 at ss_cold on the schematic (the note "Alpha and FPN budget"), against 0.48 and 0.53 before source I was degenerated.
 
 The linear ranges at tt, ss_hot, ff_hot and sf_cold end at the last point of the ramp, so the true range is at least that. At ss_cold the column sink leaves saturation beyond about 380 mV of swing.
 
@@ -101,7 +106,7 @@ The linear ranges at tt, ss_hot, ff_hot and sf_cold end at the last point of the
 
 ![Bus settling after COL rises, from a bus left at 0.9 V (fall) and at 0.25 V with 450 mV of swing (rise), and its distance from the final value](settling.png)
 
-The three plots are drawn by scripts/plot_datasheet.py (`make datasheet`) from the run folders of `signoff sim signoff/tulca.toml ramp fpn settle wakeup -j 2` on commit 6e0e422, on the extracted core with the pixel's schematic. Its figures equal those of the CI run of commit 7c918fb, and the transfer and FPN plots did not change.
+The three plots are drawn by scripts/plot_datasheet.py (`make datasheet`, with a Python that has matplotlib) from the run folders of the CI run of commit 8f33642, on the extracted core with the pixel's schematic.
 
 ## Supply and temperature
 
@@ -164,7 +169,15 @@ In the clean-reference mode the dark level moves by 9 to 21 mV/V with the supply
 
 The DAC string has 375 units, with code 0 at 94 units and code 63 at 0.419 of VREF, so one step is VREF/375 (4.0 mV at 1.5 V, 4.5 to 5.1 mV on VDD). The string's taps and VREF's range were chosen together, so that both modes trim at least 8 codes from either end with VREF anywhere in its tolerance (project rows trim_code, trim_code_tolerance and trim_code_tied). Over the five corners the trim search chose:
 
-@@TRIMTABLE
+| Corner | VREF 1.5 V | VREF 1.455 V | VREF 1.545 V | VREF on VDD |
+|---|---|---|---|---|
+| tt | 46 (0.38 mV) | 50 (0.82 mV) | 42 (0.59 mV) | 22 (1.16 mV) |
+| ss_cold | 45 (1.53 mV) | 49 (0.38 mV) | 41 (1.67 mV) | 28 (0.86 mV) |
+| ss_hot | 50 (1.20 mV) | 54 (0.51 mV) | 46 (1.92 mV) | 32 (1.38 mV) |
+| ff_hot | 47 (0.59 mV) | 52 (1.98 mV) | 43 (0.31 mV) | 17 (1.14 mV) |
+| sf_cold | 45 (0.21 mV) | 49 (0.98 mV) | 41 (0.38 mV) | 28 (0.35 mV) |
+
+Each entry gives the held code and, in brackets, the dark error after the trim. Every code lies from 17 to 54, at least 8 codes from either end.
 
 ## Core size
 
@@ -188,7 +201,7 @@ Every node that must recover after power-down is held at its operating level thr
 | Wake-up to 1 mV (us) | | 0.98 | 0.64 |
 | Line after 100 us of power-down against a line never powered down (mV) | | | 0.0022 |
 
-Power-down is a standby rather than a cut-off. Of its 9.45 uA, 2 uA is IBIAS itself and 2 uA the PMOS reference branch, 1 uA flows from the column-load PMOS into the NLOAD pull-down, and about 4 uA is the front buffer's source, which keeps running because PBIAS does. A sensor that needs less must remove IBIAS, which leaves only leakage, and then give the channel the wake-up of the first release (1.78 us at ss_cold).
+Power-down is a standby rather than a cut-off. Of its 9.45 uA, 2 uA is IBIAS itself and 2 uA the PMOS reference branch, 1 uA flows from the column-load PMOS into the NLOAD pull-down, and about 4 uA is the front buffer's source, which keeps running because PBIAS does. A sensor that needs less must remove IBIAS, which leaves only leakage, and must then allow for the bias lines to recover from zero, which the wakeup bench does not cover.
 
 A line may start its first sample as PD falls. The wake-up figure is the time from PD release to the end of the shortest such first sample after which the line reads within 1 mV of a line that was never powered down. Its budget at ss_cold is:
 
@@ -213,7 +226,7 @@ ngspice has no periodic noise analysis, so the read noise is an estimate from .n
 - the noise of the pixel follower and the buffer at VS in the second sample, through the same gain,
 - the noise at BUS in the column read from M, the bus sink with its NBIAS mirror, and S4, through the gain from the pixel to the bus.
 
-The band runs from 10 kHz, below which the double sampling removes the noise, to 10 GHz, so the last term is integrated over the whole bus bandwidth. For that term G is held at its auto-zero level through 10 MOhm and 1 uF, which keeps the DC point of the read and keeps the chain's noise out of it. The read term is about 100 uV at every corner. M gives about 51 uV at the bus, the twelve sink units 37 uV, S4 19 uV and the IBIAS diode 16 uV, out of 68 uV at tt.
+The band runs from 10 kHz, below which the double sampling removes the noise, to 10 GHz, so the last term is integrated over the whole bus bandwidth. For that term G is held at its auto-zero level through 10 MOhm and 1 uF, which keeps the DC point of the read and keeps the chain's noise out of it. The read term is about 100 uV at every corner. M gives about 51 uV at the bus, the twelve sink units of that commit 37 uV, S4 19 uV and the IBIAS diode 16 uV, out of 68 uV at tt.
 
 | Term (uV rms) | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|
@@ -245,8 +258,8 @@ model/tulca_channel.sv is a timed real-number SystemVerilog model of one channel
 
 The model integrates only while RST is low. A level beyond one of its tables sets the range flag until the next frame reset, and the model bench fails on a flagged line. It does not model power-down and wake-up, the late-read droop of G, noise, or any supply other than the corner's, and its clamp does not follow light that stops while the clamp acts.
 
-The model bench holds the model against the transistors over the ramp (0 to 100 nA in 5 nA steps), lines lit through the whole line, a line whose light ends as AZ falls, a line lit through the frame reset only, and lines at codes 0 and 63 and at IBIAS 1.6 and 2.4 uA. Three of the lines lit through the whole line lie beyond the light at which the anti-eclipse clamp takes the second sample, at 1.5, 2.25 and 3 times it. On commit 6f4e684 (`signoff sim signoff/tulca.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 2`) the worst line is the brightest clamped one at every corner, 1.11 mV off at tt, 1.22 at ss_cold, 1.70 at ss_hot, 1.23 at ff_hot and 1.48 at sf_cold, so model_agreement is met. Every line without the clamp acting is within 0.50 mV. The clamp's delay stays the least certain part of the model, because a line whose read falls in its pull-up moves about 0.25 mV for every nanosecond of error (the note "Model error with the anti-eclipse clamp acting").
+The model bench holds the model against the transistors over the ramp (0 to 100 nA in 5 nA steps), lines lit through the whole line, a line whose light ends as AZ falls, a line lit through the frame reset only, and lines at codes 0 and 63 and at IBIAS 1.6 and 2.4 uA. Three of the lines lit through the whole line lie beyond the light at which the anti-eclipse clamp takes the second sample, at 1.5, 2.25 and 3 times it. In the CI run of commit 8f33642 the worst line is the brightest clamped one at every corner, 1.13 mV off at tt, 1.07 at ss_cold, 1.47 at ss_hot, 1.10 at ff_hot and 1.36 at sf_cold, so model_agreement is met. Every line without the clamp acting is within 0.51 mV (`signoff sim signoff/tulca.toml model --corner ss_hot,sf_cold,tt,ss_cold,ff_hot -j 3` on commit 97c97bb, whose model, bench and circuit are those of the CI run and whose figures equal it). The clamp's delay stays the least certain part of the model, because a line whose read falls in its pull-up moves about 0.25 mV for every nanosecond of error (the note "Model error with the anti-eclipse clamp acting"). The long records on the model (the note "Long records on the channel model", `make model-records`, parameters from commit 97c97bb) give a linear range at 1 mV steps of 394 mV at ss_cold and 499 mV or more at the other corners, and a trim of 1000 columns with the measured FPN that holds every column within 2.0 mV of 0.45 V at every corner, with codes 44 to 50.
 
 ## Logic
 
-The trim search meets its rows: 23 self-checking cases around the model with no failure (sarbench), no unknown output after reset in Icarus (sarreset), and no routing violation with 0.25 ns of worst slack (hold at the slow corner) through the stock OpenROAD flow on sky130hd at a 20 ns tester clock, slow and fast corners with a 5 % derate (sarflow, CI run of commit 41b788b).
+The trim search meets its rows: 23 self-checking cases around the model with no failure (sarbench), no unknown output after reset in Icarus (sarreset), and no routing violation with 0.25 ns of worst slack (hold at the slow corner) through the stock OpenROAD flow on sky130hd at a 20 ns tester clock, slow and fast corners with a 5 % derate (sarflow, CI run of commit 8f33642).
