@@ -310,7 +310,7 @@ The first release was tried by four reviewers who had no part in it, on scratch 
    * - U8
      - Settling at ss_hot takes 96.9 ns with IBIAS 30 % low and 103.1 ns with 10 ns clock edges as well.
      - moderate
-     - The bus sink has fourteen units instead of twelve, and a project row holds settling at ss_hot with IBIAS at 1.4 uA and 10 ns edges.
+     - The bus sink has fourteen units of 4.8/16 instead of twelve of 4/16 (33.6 uA), and a project row holds settling at ss_hot with IBIAS at 1.4 uA and 10 ns edges (94.4 ns).
      - settling_bias_margin
    * - U9
      - VCLAMP is a fraction of VDD, so supply ripple during auto-zero reaches every column of a row at 0.31 V/V.
@@ -340,7 +340,7 @@ The plan's section "Second release: a column of a sensor" was read by one review
    * - W1
      - At VREF 1.5 V with the first release's taps the code-32 dark bus falls to about 356 mV at ss_hot, the trim needs code 59 or more, and with VREF 2.8 % low dark_trim fails.
      - serious
-     - The string has 375 units with code 0 at 94, one step is VREF/375, and VREF is 1.5 V within 3 %. Both modes trim inside codes 15 to 51.
+     - The string has 375 units with code 0 at 94, one step is VREF/375, and VREF is 1.5 V within 3 %. Both modes trim inside codes 17 to 54 (CI run of 8f33642).
      - trim_code, trim_code_tolerance and trim_code_tied at every corner, dark_trim, dark_trim_tolerance and dark_trim_tied
    * - W2
      - Light during one reset lowers that reset's level (1.2 mV at the bus for 1 nA, about 20 mV for 20 nA), and steady-light lines cannot show it, because the drops of two lit resets cancel.
