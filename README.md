@@ -84,7 +84,7 @@ One 40-seed sigma carries about 11 % of sampling error, and signoff draws each d
 
 The wake-up figure is the time from PD release to the end of the shortest first sample, started at the release, after which the line reads within 1 mV of a line that was never powered down. The eclipse row holds a pixel whose photocurrent flows for the whole line at or above the top of the linear range.
 
-doc/crossings.md holds one run of each block's shortest bench at the crossings of the specification's ranges (`make crossings`), all met, as of commit fc3b16b, before the second release's circuit changes. `make crossings` now also runs fs, 1.7 V, 85 C with passives high, where the eclipse bench once stalled on ngspice's diode sidewall charge (the note "Eclipse bench stalled on the photodiode's sidewall charge"); that crossing has been run on its own (129.5 mV of eclipse margin) and the whole target not yet. signoff/pending lists every row and part that is still open, with its reason.
+doc/crossings.md holds one run of each block's shortest bench at the crossings of the specification's ranges (`make crossings`), all met, as of commit fc3b16b, before the second release's circuit changes. `make crossings` now also runs fs, 1.7 V, 85 C with passives high, where the eclipse bench once stalled on ngspice's diode sidewall charge (the note "Eclipse bench stalled on the photodiode's sidewall charge"); that crossing has been run on its own (129.5 mV of eclipse margin, `signoff sim crossings/tulca.toml eclipse --corner fs_hot_high` on the extracted core at commit 226a0ff) and the whole target not yet. signoff/pending lists every row and part that is still open, with its reason.
 
 ## Running
 

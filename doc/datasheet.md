@@ -33,7 +33,7 @@ All figures in this sheet come from the `signoff run signoff/tulca.toml` inside 
 | Bus load | 2 pF |
 | Logic inputs | rail to rail, 2 to 10 ns edges |
 
-Each column loads VREF with 12.0 uA at tt (10.8 uA at ss_cold, 13.6 uA at ff_hot) and with leakage only in power-down. The reference buffer of a bank of N columns must therefore have an output resistance of 640/N ohm or less, a decoupling of N x 31 pF or more and a supply rejection of 40 dB or more. The benches model this per column as 640 ohm and 31.25 pF in front of VREF, with 1 % of the supply's change on the source.
+Each column loads VREF with 12.0 uA at tt, 10.8 uA at ss_cold and 13.6 uA at ff_hot, and with 0.005 to 0.011 nA in power-down (the DAC's block bench on its own extraction, `signoff run signoff/tulca_core.toml --only spec`, commit ce98c29). The reference buffer of a bank of N columns must therefore have an output resistance of 640/N ohm or less, a decoupling of N x 31 pF or more and a supply rejection of 40 dB or more. The benches model this per column as 640 ohm and 31.25 pF in front of VREF, with 1 % of the supply's change on the source.
 
 ## Line sequence
 
@@ -120,7 +120,7 @@ In the clean-reference mode VCLAMP is a fraction of VREF rather than of VDD, so 
 | Supply step in auto-zero, at the bus, VREF on VDD (V/V) | 0.340 | 0.339 | 0.338 | 0.343 | 0.342 |
 | Dark level against temperature, clean reference (mV/K) | -0.196 | -0.164 | -0.219 | -0.135 | -0.168 |
 
-The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply, and with VREF's source moving by 1 % of the supply's change, the rejection asked of the reference buffer. About 3 mV/V of the clean mode's coefficient is that 1 %, passed on by the string. The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. A step in the second sample reaches the bus at 0.030 V/V or less in both modes, because S2 has opened by then. The figures come from `make supply` on commit 92dd429, whose tables (Dark level against supply and temperature) give the command and run of each corner. The project rows dark_supply (30 mV/V at most) and supply_step_az (0.03 V/V at most) hold the clean mode at every corner.
+The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply, and with VREF's source moving by 1 % of the supply's change, the rejection asked of the reference buffer. About 3 mV/V of the clean mode's coefficient is that 1 %, passed on by the string (0.34 of VREF, calculated). The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. A step in the second sample reaches the bus at 0.030 V/V or less in both modes, because S2 has opened by then. The figures come from `make supply` on commit 92dd429, whose tables (Dark level against supply and temperature) give the command and run of each corner. The project rows dark_supply (30 mV/V at most) and supply_step_az (0.03 V/V at most) hold the clean mode at every corner.
 
 A die trimmed at 1.8 V and 27 C in the clean mode therefore reads about 1.5 mV low at 1.7 V and about 11 mV low at 85 C.
 
@@ -146,7 +146,7 @@ An overexposed pixel then reads the clamp level against a floored first sample. 
 
 The dark output is set once per die by a 6-bit successive-approximation search (rtl/tulca_trim_sar.sv). After reset the trial code is 32. The tester then runs one dark line per step and answers whether BUS, read before COL falls, lies above 0.45 V plus half a nominal DAC step, VREF/750 (2.0 mV at 1.5 V) in the clean-reference mode and VDD/750 with VREF tied to VDD. The search clears the trial bit when the answer is yes, keeps it otherwise, and tries the next lower bit. After six answers it holds the code and raises done. Because the comparison carries half a step, the held code rounds instead of truncating, and with an exact comparator the dark output ends within half a step of 0.45 V.
 
-A tester comparator is uncertain near its threshold. If it may answer either way within 0.5 mV of its threshold, a wrong answer can only come from a trial level that close to the threshold, and the smallest cleared trial is still the code above the held one. The held bus then lies within half a step plus 0.5 mV of 0.45 V: 2.6 mV with VREF at 1.545 V, and 3.1 mV with VREF tied to a 1.9 V supply at ss_cold, where one code moves the bus by 1.025 nominal steps. Both stay inside the 4 mV of the dark-trim row, which the step check of the last line of the procedure confirms.
+A tester comparator is uncertain near its threshold. If it may answer either way within 0.5 mV of its threshold, a wrong answer can only come from a trial level that close to the threshold, and the smallest cleared trial is still the code above the held one. The held bus then lies within half a step plus 0.5 mV of 0.45 V, which we calculate as 2.6 mV with VREF at 1.545 V and about 3.1 mV with VREF tied to a 1.9 V supply (half of 5.07 mV, a little more where one code moves the bus by more than a nominal step, 0.99 to 1.01 steps in the code-range row of the CI run of 8f33642, extracted). This bound was not simulated with a noisy comparator. Both stay inside the 4 mV of the dark-trim row, which the step check of the last line of the procedure confirms.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -167,7 +167,7 @@ The procedure at wafer test is:
 
 In the clean-reference mode the dark level moves by 9 to 21 mV/V with the supply and by -0.14 to -0.22 mV/K with temperature (Supply and temperature, above), so after a trim that leaves up to about 2 mV the 4 mV limit holds within about 0.1 V of the trim supply (2 mV over 21 mV/V at ff_hot) and within about 9 K of the trim temperature. With VREF tied to VDD it moves by about 0.34 V/V with the supply, and the limit then holds only within about 6 mV of the trim supply.
 
-The DAC string has 375 units, with code 0 at 94 units and code 63 at 0.419 of VREF, so one step is VREF/375 (4.0 mV at 1.5 V, 4.5 to 5.1 mV on VDD). The string's taps and VREF's range were chosen together, so that both modes trim at least 8 codes from either end with VREF anywhere in its tolerance (project rows trim_code, trim_code_tolerance and trim_code_tied). Over the five corners the trim search chose:
+The DAC string has 375 units, with code 0 at 94 units and code 63 at 0.419 of VREF, so one step is VREF/375 (4.0 mV at 1.5 V, 4.5 to 5.1 mV on VDD). The string's taps and VREF's range were chosen together, so that both modes trim at least 8 codes from either end with VREF anywhere in its tolerance (project rows trim_code, trim_code_tolerance and trim_code_tied). Over the five corners the trim search chose (trim bench in the CI run of commit 8f33642, extracted core):
 
 | Corner | VREF 1.5 V | VREF 1.455 V | VREF 1.545 V | VREF on VDD |
 |---|---|---|---|---|
@@ -199,7 +199,7 @@ Every node that must recover after power-down is held at its operating level thr
 | Supply current in power-down, IBIAS and the column's share of VREF included (uA) | 9.45 | | 9.85 |
 | The same with IBIAS absent (nA) | 11.8 | | 237 |
 | Wake-up to 1 mV (us) | | 0.98 | 0.64 |
-| Line after 100 us of power-down against a line never powered down (mV) | | | 0.0022 |
+| Line after 100 us of power-down against a line never powered down (mV) | | | 0.0038 |
 
 Power-down is a standby rather than a cut-off. Of its 9.45 uA, 2 uA is IBIAS itself and 2 uA the PMOS reference branch, 1 uA flows from the column-load PMOS into the NLOAD pull-down, and about 4 uA is the front buffer's source, which keeps running because PBIAS does. A sensor that needs less must remove IBIAS, which leaves only leakage, and must then allow for the bias lines to recover from zero, which the wakeup bench does not cover.
 
@@ -211,7 +211,7 @@ A line may start its first sample as PD falls. The wake-up figure is the time fr
 | Added by power-down and its release | 0.06 us |
 | Wake-up from PD release | 0.98 us |
 
-The first term is set by VCLAMP. As auto-zero starts, S2 dumps COUT onto VCLAMP and moves it by up to about 100 mV, and the DAC's output resistance brings it back on the 1 pF decoupling, filtered by the auto-zero loop. The recoveries of the bias nets with the clocks idle after PD release are 0.56 us for VCLAMP, 0.42 us for PBIAS, 0.36 us for NBIAS and 0.16 us for NLOAD, and only VCLAMP's shows at the bus. The figures of this section come from the power and wakeup benches at the corners named, on the extracted core at commit ce98c29 (`signoff sim signoff/tulca.toml power --corner tt`, and the same for the other benches and corners). The floor with PD never asserted was run from a copy whose wake-up deck leaves PD low (the note "Wake-up with VCLAMP held and a smaller decoupling").
+The first term is set by VCLAMP. As auto-zero starts, S2 dumps COUT onto VCLAMP and moves it by up to about 100 mV, and the DAC's output resistance brings it back on the 1 pF decoupling, filtered by the auto-zero loop. The recoveries of the bias nets with the clocks idle after PD release are 0.56 us for VCLAMP, 0.42 us for PBIAS, 0.36 us for NBIAS and 0.16 us for NLOAD, and only VCLAMP's shows at the bus. The figures of this section are extracted. The wake-up at ss_cold and the line after a long power-down come from the CI run of commit 8f33642, the wake-up at ff_hot from `signoff sim signoff/tulca.toml wakeup --corner ff_hot` at commit 092acff, and the currents, the budget and the recoveries from the power and wakeup benches at commit ce98c29, before the bus sink was widened (which does not run in power-down). The floor with PD never asserted was run from a copy whose wake-up deck leaves PD low (the note "Wake-up with VCLAMP held and a smaller decoupling").
 
 ![Read error against the time from PD release to the end of the first sample, and the bias nets after PD release with the clocks idle, ss_cold](wakeup.png)
 
