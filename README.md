@@ -69,7 +69,7 @@ Project rows, from the same run:
 | Eclipse, lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing | 0 mV min | 210 | 60 (ss_cold) |
 | Anti-eclipse clamp loop phase margin | 45 deg min | 68 | 67 (ff_hot) |
 | Dark level against supply, clean reference | 30 mV/V max | 14.5 | 20.8 (ff_hot) |
-| Supply step during auto-zero at the bus, clean reference | 0.03 V/V max | 0.013 | 0.018 (ff_hot) |
+| Supply step during auto-zero at the bus, RST, VRD and SEL held, clean reference | 0.03 V/V max | 0.013 | 0.018 (ff_hot) |
 | Trim code, VREF 1.5 V, 1.455 and 1.545 V, and on VDD | 8 to 55 | 46 | 17 to 54 |
 | Dark error after the trim, VREF at its tolerance ends and on VDD | 4 mV max | 1.16 | 1.98 (ff_hot, 1.455 V) |
 | Settling at ss_hot, IBIAS 1.4 uA and 10 ns edges | 100 ns max | | 94.4 |

@@ -89,7 +89,7 @@ COL falls first, and SEL and RD fall 20 ns later. The bus is read 5 ns before CO
 | Eclipse: lowest bus at 0.1 to 10 uA less the bus at 300 mV of swing (mV) | 210 | 60 | 156 | 366 | 155 | 0 min (project) |
 | Anti-eclipse clamp loop phase margin (deg) | 68 | 69 | 71 | 67 | 74 | 45 min (project) |
 | Dark level against supply (mV/V) | 14.5 | 13.1 | 9.0 | 20.8 | 16.0 | 30 (project) |
-| Supply step in auto-zero, at the bus (V/V) | 0.013 | 0.013 | 0.010 | 0.018 | 0.014 | 0.03 (project) |
+| Supply step in auto-zero, at the bus, RST, VRD and SEL held (V/V) | 0.013 | 0.013 | 0.010 | 0.018 | 0.014 | 0.03 (project) |
 | Settling, IBIAS 1.4 uA and 10 ns edges (ns) | | | 94.4 | | | 100 (project) |
 | Wake-up to 1 mV, goal (us) | | 0.98 | | | | 1 (project) |
 | Line after 100 us of power-down (mV) | | | | 0.004 | | 1 (project) |
@@ -110,17 +110,17 @@ The three plots are drawn by scripts/plot_datasheet.py (`make datasheet`, with a
 
 ## Supply and temperature
 
-In the clean-reference mode VCLAMP is a fraction of VREF rather than of VDD, so the dark level barely follows the supply. Tied to VDD, it follows at about 0.34 V/V, and supply noise present as CLP falls is held like the dark level itself, common to every column of the row, which shows as banding. At code 32, on the extracted core with the pixel's schematic, the supply bench gives:
+In the clean-reference mode VCLAMP is a fraction of VREF rather than of VDD, so the dark level barely follows the supply. Tied to VDD, it follows at about 0.34 V/V, and supply noise present as CLP falls is held like the dark level itself, common to every column of the row, which shows as banding. The clean-reference mode removes this only while the row drivers' supply is quiet as well (below). At code 32, on the extracted core with the pixel's schematic, the supply bench gives:
 
 | Quantity | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|
 | Dark level against supply, clean reference (mV/V) | 14.5 | 13.1 | 9.0 | 20.8 | 16.0 |
 | Dark level against supply, VREF on VDD (mV/V) | 342 | 340 | 338 | 345 | 344 |
-| Supply step in auto-zero, at the bus, clean reference (V/V) | 0.013 | 0.013 | 0.010 | 0.018 | 0.014 |
-| Supply step in auto-zero, at the bus, VREF on VDD (V/V) | 0.340 | 0.339 | 0.338 | 0.343 | 0.342 |
+| Supply step in auto-zero, at the bus, RST, VRD and SEL held, clean reference (V/V) | 0.013 | 0.013 | 0.010 | 0.018 | 0.014 |
+| Supply step in auto-zero, at the bus, RST, VRD and SEL held, VREF on VDD (V/V) | 0.340 | 0.339 | 0.338 | 0.343 | 0.342 |
 | Dark level against temperature, clean reference (mV/K) | -0.196 | -0.164 | -0.219 | -0.135 | -0.168 |
 
-The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply, and with VREF's source moving by 1 % of the supply's change, the rejection asked of the reference buffer. About 3 mV/V of the clean mode's coefficient is that 1 %, passed on by the string (0.34 of VREF, calculated). The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD with a 2 ns edge, halfway through auto-zero and halfway through the second sample. A step in the second sample reaches the bus at 0.030 V/V or less in both modes, because S2 has opened by then. The figures come from `make supply` on commit 92dd429, whose tables (Dark level against supply and temperature) give the command and run of each corner. The project rows dark_supply (30 mV/V at most) and supply_step_az (0.03 V/V at most) hold the clean mode at every corner.
+The supply coefficient is taken from dark lines 50 mV below and above the corner's supply, with the channel, its DAC, the clocks and the code on that supply, and with VREF's source moving by 1 % of the supply's change, the rejection asked of the reference buffer. About 3 mV/V of the clean mode's coefficient is that 1 %, passed on by the string (0.34 of VREF, calculated). The temperature coefficient is taken against a dark line 20 K from the corner's temperature, towards the inside of the range. The steps are 10 mV on VDD alone with a 2 ns edge, halfway through auto-zero and halfway through the second sample, with RST, VRD, SEL, the other clocks and the code held at their levels. A step in the second sample reaches the bus at 0.030 V/V or less in both modes while SEL keeps its level, because S2 has opened by then. The soft reset takes the pixel's reset level from the high level of RST, so a change in RST's supply between the frame reset and the pixel reset is read as signal, at about the channel gain. With RST driven from the stepped VDD, a step in auto-zero fails supply_step_az in the clean-reference mode as well. With SEL on it too, a step in the second sample exceeds 0.030 V/V. The row drivers therefore need a supply that stays quiet over a line. The figures come from `make supply` on commit 92dd429, whose tables (Dark level against supply and temperature) give the command and run of each corner. The project rows dark_supply (30 mV/V at most) and supply_step_az (0.03 V/V at most) hold the clean mode at every corner.
 
 A die trimmed at 1.8 V and 27 C in the clean mode therefore reads about 1.5 mV low at 1.7 V and about 11 mV low at 85 C.
 
